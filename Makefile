@@ -6,9 +6,9 @@ LEAVES := integrator1 gmc_integrator ff_gm comparator_master comparator_slave \
           clockgen hold_retime dac bias
 CELLS := integrator1 gmc_integrator ff_gm comparator clockgen hold_retime dac bias
 
-.PHONY: all cells sequencer test clean
+.PHONY: all cells sequencer stimulus test clean
 
-all: cells sequencer
+all: cells sequencer stimulus
 
 cells: $(CELLS:%=build/cells/%.spice)
 
@@ -28,7 +28,28 @@ build/cells/comparator.spice: build/xschem/comparator_master.spice build/xschem/
 	cat $^ > $@
 
 test:
+	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --quiet pytest
 	python3 -m pytest -q tests
 
 clean:
 	rm -rf build
+
+# Bench clocks, each from its own fixed seed
+STIMULI := comparator modulator sine powerdown
+stimulus: $(STIMULI:%=build/stimulus/clock_%.inc)
+
+build/stimulus/clock_comparator.inc: scripts/clock_pwl.py
+	@mkdir -p build/stimulus
+	python3 $< --cycles 3 --seed 1 $@
+
+build/stimulus/clock_modulator.inc: scripts/clock_pwl.py
+	@mkdir -p build/stimulus
+	python3 $< --cycles 740 --seed 250 $@
+
+build/stimulus/clock_sine.inc: scripts/clock_pwl.py
+	@mkdir -p build/stimulus
+	python3 $< --cycles 605 --seed 251 $@
+
+build/stimulus/clock_powerdown.inc: scripts/clock_pwl.py
+	@mkdir -p build/stimulus
+	python3 $< --cycles 60 --seed 252 --stop-after 204e-9 $@

@@ -1,0 +1,8 @@
+* Comparator: master, slave and ELD connection
+
+* The slave's outputs drive the master's ELD pair directly, so the pair
+* carries the decision that the slave regenerates while CLK is low.
+.subckt comparator v2p v2n sump sumn clk clkb mp mn sp sn pd bias vdd vss
+xmaster v2p v2n sump sumn sp sn clk clkb mp mn pd bias vdd vss comparator_master
+xslave mp mn clk clkb sp sn pd bias vdd vss comparator_slave
+.ends comparator
