@@ -6,7 +6,7 @@ LEAVES := integrator1 gmc_integrator ff_gm comparator_master comparator_slave \
           clockgen hold_retime dac bias
 CELLS := integrator1 gmc_integrator ff_gm comparator clockgen hold_retime dac bias
 
-.PHONY: all cells sequencer stimulus test clean
+.PHONY: all cells sequencer stimulus run test clean
 
 all: cells sequencer stimulus
 
@@ -27,6 +27,10 @@ build/cells/comparator.spice: build/xschem/comparator_master.spice build/xschem/
 	@mkdir -p build/cells
 	cat $^ > $@
 
+# Main job: the modulator converting two bursts at the typical corner
+run: all
+	signoff sim signoff/skashunt.toml modulator --corner tt
+
 test:
 	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --quiet pytest
 	python3 -m pytest -q tests
@@ -44,7 +48,7 @@ build/stimulus/clock_comparator.inc: scripts/clock_pwl.py
 
 build/stimulus/clock_modulator.inc: scripts/clock_pwl.py
 	@mkdir -p build/stimulus
-	python3 $< --cycles 740 --seed 250 $@
+	python3 $< --cycles 700 --seed 250 $@
 
 build/stimulus/clock_sine.inc: scripts/clock_pwl.py
 	@mkdir -p build/stimulus

@@ -13,9 +13,9 @@ from measure.bitstream import triangular_mean  # noqa: E402
 
 LEVEL = 0.7
 ENABLE_ONE = 20e-9
-ENABLE_OFF = 1400e-9
-ENABLE_TWO = 1600e-9
-STOP = 2960e-9
+ENABLE_OFF = 1380e-9
+ENABLE_TWO = 1430e-9
+STOP = 2790e-9
 EDGE = 50e-12
 
 
@@ -29,7 +29,7 @@ def modulator_deck(env):
                        ["cells/skashunt.spice", "build/sequencer/sequencer_cosim.inc",
                         "benches/include/fixtures.inc", "build/stimulus/clock_modulator.inc"])
     swing = LEVEL * tr.FULL_SCALE / 2
-    change = ENABLE_OFF + 20e-9
+    change = ENABLE_OFF + 5e-9
     deck += """
 vdd vdd 0 {vdd}
 xiref iref 0 iref_source
@@ -49,8 +49,10 @@ rshn srcn inn 100
 
 xdut inp inn clk rst_n enable len1 len1 len0 len0 len0 len0 iref dout data_valid vdd 0 skashunt
 
+* Long transient: reltol 1e-3 halves the run time (doc/performance.rst)
+.options reltol=1e-3
 .control
-tran 50p %.4e
+tran 200p %.4e
 wrdata modulator.dat v(dout) v(data_valid) v(enable) i(vdd)
 .endc
 .end

@@ -24,7 +24,8 @@ rshn src inn 100
 
 xdut inp inn clk rst_n enable 0 0 0 0 0 0 iref dout data_valid vdd 0 skashunt
 
-.tran 50p 700n
+.options reltol=1e-3
+.tran 200p 700n
 .meas tran idd avg i(vdd) from=600n to=700n
 .meas tran pd_level min v(xdut.pd) from=600n to=700n
 .meas tran idd_ua param='-idd*1e6'

@@ -24,8 +24,10 @@ rshn srcn inn 100
 
 xdut inp inn clk rst_n enable len1 len1 len1 len0 len0 len0 iref dout data_valid vdd 0 skashunt
 
+* Long transient: reltol 1e-3 halves the run time (doc/performance.rst)
+.options reltol=1e-3
 .control
-tran 50p 2420n
+tran 200p 2420n
 wrdata sine.dat v(dout) v(data_valid)
 let vdd_level = v(vdd)[0]
 echo "supply_v = $&vdd_level"

@@ -1,0 +1,57 @@
+* Gm-C integrator operating point and headroom
+
+* supplies and controls
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vreset reset 0 0
+
+* gmc bias mirror stand-in until the bias block lands
+ibias vdd bias 10u
+
+* shunt source, 100 ohm per side, at the corner's input common mode
+vcm cm 0 {vin_cm+0.05}
+vinp inp cm dc 0 ac 0.5
+vinn inn cm dc 0 ac -0.5
+rsp inp ip 100
+rsn inn in 100
+xint ip in v1p v1n reset 0 integrator1
+xg v1p v1n v2p v2n reset pd bias vdd 0 gmc_integrator
+
+* master input pair replica (sg13_lv_pmos 2u/0.5u, 6 uA tail) until the comparator lands
+itail vdd mtail 6u
+xmp sump v2p mtail vdd sg13_lv_pmos w=2u l=0.5u
+xmn sumn v2n mtail vdd sg13_lv_pmos w=2u l=0.5u
+vsump sump 0 0.2
+vsumn sumn 0 0.2
+
+.control
+op
+
+* headroom of the input pair (M17, M18) and the sinks (M19, M20)
+let m17 = abs(@n.xg.xm17.nsg13_lv_pmos[vds]) - @n.xg.xm17.nsg13_lv_pmos[vdss]
+let m18 = abs(@n.xg.xm18.nsg13_lv_pmos[vds]) - @n.xg.xm18.nsg13_lv_pmos[vdss]
+let m19 = @n.xg.xm19.nsg13_lv_nmos[vds] - @n.xg.xm19.nsg13_lv_nmos[vdss]
+let m20 = @n.xg.xm20.nsg13_lv_nmos[vds] - @n.xg.xm20.nsg13_lv_nmos[vdss]
+let pair = (m17 + m18 - abs(m17 - m18))/2
+let sink = (m19 + m20 - abs(m19 - m20))/2
+let worst = (pair + sink - abs(pair - sink))/2
+let pair_mv = pair*1e3
+let sink_mv = sink*1e3
+let worst_mv = worst*1e3
+let v2cm = (v(v2p)+v(v2n))/2
+let foldv = (v(xg.f1)+v(xg.f2))/2
+let idd = -i(vdd)*1e6
+echo "pair_margin_mv = $&pair_mv"
+echo "sink_margin_mv = $&sink_mv"
+echo "vsd_margin_mv = $&worst_mv"
+echo "v2_cm_v = $&v2cm"
+echo "fold_v = $&foldv"
+echo "idd_ua = $&idd"
+
+* low-frequency gain v2 over v1
+ac lin 1 10 10
+let gain = abs((v(v2p)-v(v2n))/(v(v1p)-v(v1n)))
+let gaindb = 20*log10(gain)
+echo "dc_gain_db = $&gaindb"
+.endc
+.end

@@ -1,0 +1,20 @@
+Comparator: slave kickback cancelled the ELD
+============================================
+
+In the first cut of the comparator the two conditional trip points sat at
++0.14 mV and -0.76 mV, although a DC sweep of the master with the ELD pair
+steered placed them near ±18 mV. At each CLK rise the slave leaves its latched
+state and starts to track, and its input pair (2 um wide, L 0.25 um) coupled
+that swing through Cgd into the master outputs at the moment the master latch
+fired. The kick favoured the previous decision and cancelled the ELD almost
+exactly.
+
+The slave's input devices were cut to 0.5 um by 0.13 um. The slave only needs
+to follow the master's latched swing of 0.7 V, so its preamp gain can be low.
+The trip points moved out to ±9.3 mV, and after the load and current changes
+that followed they sit at ±10.8 mV at tt (comparator bench, schematic).
+
+A second, smaller memory term came from the master outputs settling through
+R_L·C during CLK low. The load was cut from 30 kohm to 13 kohm, which brings
+the time constant near 0.3 ns, so the previous decision decays below 0.1 mV
+within the 2 ns of CLK low.
