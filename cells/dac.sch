@@ -1,0 +1,79 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Outer DAC} -400 -520 0 0 0.5 0.5 {}
+C {ipin.sym} -400 -400 0 0 {name=p_dp lab=dp}
+C {ipin.sym} -400 -360 0 0 {name=p_dn lab=dn}
+C {ipin.sym} -400 -320 0 0 {name=p_clk lab=clk}
+C {ipin.sym} -400 -280 0 0 {name=p_clkb lab=clkb}
+C {iopin.sym} -400 -240 0 0 {name=p_v1p lab=v1p}
+C {iopin.sym} -400 -200 0 0 {name=p_v1n lab=v1n}
+C {ipin.sym} -400 -160 0 0 {name=p_vbp lab=vbp}
+C {ipin.sym} -400 -120 0 0 {name=p_vbc lab=vbc}
+C {ipin.sym} -400 -80 0 0 {name=p_pd lab=pd}
+C {iopin.sym} -400 -40 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -400 0 0 0 {name=p_vss lab=vss}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RSRC w=10u l=45.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=deg}
+T {1.2 kohm, 0.15 V degeneration against flicker noise and gate leakage} 40 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MSRC l=1.5u w=187.5u ng=125 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 30 0 0 {name=l3 sig_type=std_logic lab=src}
+C {lab_pin.sym} 280 0 0 0 {name=l4 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=deg}
+C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=vdd}
+T {125 uA, 62.5 times the reference diode} 340 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MCAS l=0.3u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 30 0 0 {name=l7 sig_type=std_logic lab=top}
+C {lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=src}
+C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=src}
+T {cascode in its own well, gate at vss while active} 640 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MCLK l=0.2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 30 0 0 {name=l11 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 880 0 0 0 {name=l12 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=top}
+C {lab_pin.sym} 920 0 0 0 {name=l14 sig_type=std_logic lab=top}
+T {matched clock pair in their own well} 940 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MDMP l=0.2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 1180 0 0 0 {name=l16 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=top}
+C {lab_pin.sym} 1220 0 0 0 {name=l18 sig_type=std_logic lab=top}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RDMP w=2u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -30 0 0 {name=l19 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 1500 30 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {dump level near the mid v1 common mode} 1540 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MDP l=0.2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l21 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 1780 0 0 0 {name=l22 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1820 30 0 0 {name=l23 sig_type=std_logic lab=v1n}
+C {lab_pin.sym} 1820 0 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {decision +1 into v1n, small to limit channel charge} 1840 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MDN l=0.2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 0 {name=l25 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 2080 0 0 0 {name=l26 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2120 30 0 0 {name=l27 sig_type=std_logic lab=v1p}
+C {lab_pin.sym} 2120 0 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 0 0 0 {name=XPDB VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 2360 0 0 0 {name=l29 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2440 0 0 0 {name=l30 sig_type=std_logic lab=pdb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 330 0 0 {name=l31 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} -20 300 0 0 {name=l32 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 20 270 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 300 0 0 {name=l34 sig_type=std_logic lab=vdd}
+T {cascode off in power-down} 40 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CKICK model=cap_cmim w=18.4u l=18.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 270 0 0 {name=l35 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 300 330 0 0 {name=l36 sig_type=std_logic lab=vbp}
+T {cancels the kick that the source gate gives vbp at wake-up} 340 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=CWTOP model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 600 270 0 0 {name=l37 sig_type=std_logic lab=top}
+C {lab_pin.sym} 600 330 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 300 0 0 {name=CWSTEER model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 900 270 0 0 {name=l39 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 900 330 0 0 {name=l40 sig_type=std_logic lab=vss}
