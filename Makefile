@@ -38,6 +38,33 @@ test:
 clean:
 	rm -rf build
 
+# Sequencer: synthesis to the kit's cells, transistor netlist and d_cosim build
+SEQUENCER_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQUENCER_PORTS := clk rst_n enable burst_len0 burst_len1 burst_len2 burst_len3 burst_len4 burst_len5 pd int_reset data_valid
+
+sequencer: build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.inc
+
+build/sequencer/sequencer_syn.json: rtl/sequencer.sv scripts/synth_sequencer.tcl
+	@mkdir -p build/sequencer
+	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl
+
+build/sequencer/sequencer.spice: build/sequencer/sequencer_syn.json scripts/spice_from_netlist.py
+	python3 scripts/spice_from_netlist.py $< $(SEQUENCER_KIT)/spice/sg13g2_stdcell.spice $@ --ports "$(SEQUENCER_PORTS)"
+
+# Icarus cannot read the kit's whole cell library, so only the clock gate and
+# its latch primitive are taken out of it
+build/sequencer/sg13g2_lgcp_1.v: $(SEQUENCER_KIT)/verilog/sg13g2_stdcell.v $(SEQUENCER_KIT)/verilog/sg13g2_udp.v
+	@mkdir -p build/sequencer
+	{ echo '`timescale 1ns / 10ps'; \
+	  awk '/^primitive ihp_latch /,/^endprimitive/' $(SEQUENCER_KIT)/verilog/sg13g2_udp.v; \
+	  awk '/^module sg13g2_lgcp_1 /,/^endmodule/' $<; } > $@
+
+build/sequencer/sequencer.vvp: rtl/sequencer.sv build/sequencer/sg13g2_lgcp_1.v
+	iverilog -g2012 -s sequencer -o $@ $^
+
+build/sequencer/sequencer_cosim.inc: benches/sequencer_cosim.inc build/sequencer/sequencer.vvp
+	sed 's#\$$ROOT#$(CURDIR)#g' $< > $@
+
 # Bench clocks, each from its own fixed seed
 STIMULI := comparator modulator sine powerdown
 stimulus: $(STIMULI:%=build/stimulus/clock_%.inc)

@@ -5,6 +5,7 @@
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -69,10 +70,9 @@ wrdata modulator.dat v(dout) v(data_valid) v(enable) i(vdd)
 
 def sequencer_power(env):
     """Supply power of the synthesised sequencer at transistor level, same corner."""
-    body = (tr.ROOT / "benches/sequencer_power.sp").read_text()
-    deck = tr.preamble(env, "Sequencer power at " + env["SIGNOFF_CORNER"],
-                       ["build/sequencer/sequencer.spice"]) + body.split("\n", 1)[1]
-    log = tr.run(env["SIGNOFF_DIR"], "sequencer_power", deck, minutes=10)
+    body = (tr.ROOT / "benches/sequencer_power.sp").read_text().replace("$ROOT", str(tr.ROOT))
+    deck = tr.preamble(env, "Sequencer power at " + env["SIGNOFF_CORNER"], []) + body.split("\n", 1)[1]
+    log = tr.run(env["SIGNOFF_DIR"], "sequencer_power", deck, minutes=25)
     found = re.search(r"^power_uw\s*=\s*(\S+)", log, re.M)
     if not found:
         raise SystemExit("the sequencer power run printed no power_uw")
@@ -84,9 +84,12 @@ def main():
     folder = env["SIGNOFF_DIR"]
     tr.spiceinit(folder)
 
-    # Run both bursts
+    # Run both bursts, and the sequencer's power run beside them
     deck, vdd = modulator_deck(env)
-    tr.run(folder, "modulator", deck, minutes=40)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sequencer_run = pool.submit(sequencer_power, env)
+        tr.run(folder, "modulator", deck, minutes=40)
+        sequencer = sequencer_run.result()
     time, (dout, valid, enable, idd) = tr.read_columns(Path(folder, "modulator.dat"))
 
     # Wake time of each burst
@@ -110,7 +113,6 @@ def main():
     # Power while converting burst one, plus the sequencer's own share
     window = (wakes[0], wakes[0] + 256 * tr.PERIOD)
     analog = -tr.mean_over(time, idd, *window) * vdd
-    sequencer = sequencer_power(env)
 
     print("t_valid_ns = %.2f" % (t_valid * 1e9))
     print("mean_pos_fs = %.5f" % means[0])

@@ -2,7 +2,7 @@ Modulator tone at -3 dBFS and fs/256
 * Burst of 512 data-valid cycles (burst_len = 7). The post script reads the
 * bits at each CLK fall and fits the tone.
 .include $ROOT/cells/skashunt.spice
-.include $ROOT/build/sequencer/sequencer_cosim.inc
+.include $ROOT/benches/sequencer_cosim.inc
 .include $ROOT/benches/include/fixtures.inc
 .include $ROOT/build/stimulus/clock_sine.inc
 

@@ -1,0 +1,1 @@
+"""Bitstream and tone measurements."""
