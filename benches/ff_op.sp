@@ -1,12 +1,17 @@
 * Feed-forward transconductor operating point and Gff
 
+.include $ROOT/benches/include/fixtures.inc
+
 * supplies and controls
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vreset reset 0 0
 
-* ff_gm bias mirror stand-in until the bias block lands
-ibias vdd bias 5u
+* bias from the IP's own generator
+xiref iref 0 iref_source
+xbias iref pd vbp_dac vbc bias_gmc bias_ff bias_cmp vdd 0 bias
+cvbp vbp_dac 0 1p
+cvbc vbc 0 100f
 
 * shunt source, 100 ohm per side, differential AC at the corner's input common mode
 vcm cm 0 {vin_cm+0.05}
@@ -15,23 +20,21 @@ vinn inn cm dc 0 ac -0.5
 rsp inp ip 100
 rsn inn in 100
 xint ip in v1p v1n reset 0 integrator1
-xff v1p v1n ffp ffn pd bias vdd 0 ff_gm
+xff v1p v1n ffp ffn pd bias_ff vdd 0 ff_gm
 
 * zero-volt sources read the currents into the summing nodes
 vmeasp ffp sump 0
 vmeasn ffn sumn 0
 
-* Summing-node replica until the comparator lands: a 40 uA sink and an NMOS common-gate
-* cascode (4u/0.5u) into an rppd load, its gate set by a replica diode so the node sits at 0.2 V.
-isinkp sump 0 40u
-isinkn sumn 0 40u
-xcasp outp cg sump 0 sg13_lv_nmos w=4u l=0.5u
-xcasn outn cg sumn 0 sg13_lv_nmos w=4u l=0.5u
-rloadp vdd outp 20k
-rloadn vdd outn 20k
-irep vdd cg 20u
-xrep cg cg ref 0 sg13_lv_nmos w=4u l=0.5u
-vref ref 0 0.2
+* Gm-C inputs held at rest, so that v2 keeps its operating point and does not
+* integrate the test signal into the master pair's currents
+vrest rest 0 {vin_cm+0.05}
+xg rest rest v2p v2n reset pd bias_gmc vdd 0 gmc_integrator
+
+* comparator summing nodes as the load, master tracking (clk low)
+vclk clk 0 0
+vclkb clkb 0 {vdd}
+xcmp v2p v2n sump sumn clk clkb mp mn sp sn pd bias_cmp vdd 0 comparator
 
 .control
 op

@@ -1,12 +1,17 @@
 * Gm-C integrator operating point and headroom
 
+.include $ROOT/benches/include/fixtures.inc
+
 * supplies and controls
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vreset reset 0 0
 
-* gmc bias mirror stand-in until the bias block lands
-ibias vdd bias 10u
+* bias from the IP's own generator
+xiref iref 0 iref_source
+xbias iref pd vbp_dac vbc bias_gmc bias_ff bias_cmp vdd 0 bias
+cvbp vbp_dac 0 1p
+cvbc vbc 0 100f
 
 * shunt source, 100 ohm per side, at the corner's input common mode
 vcm cm 0 {vin_cm+0.05}
@@ -15,14 +20,13 @@ vinn inn cm dc 0 ac -0.5
 rsp inp ip 100
 rsn inn in 100
 xint ip in v1p v1n reset 0 integrator1
-xg v1p v1n v2p v2n reset pd bias vdd 0 gmc_integrator
+xg v1p v1n v2p v2n reset pd bias_gmc vdd 0 gmc_integrator
+xff v1p v1n sump sumn pd bias_ff vdd 0 ff_gm
 
-* master input pair replica (sg13_lv_pmos 2u/0.5u, 6 uA tail) until the comparator lands
-itail vdd mtail 6u
-xmp sump v2p mtail vdd sg13_lv_pmos w=2u l=0.5u
-xmn sumn v2n mtail vdd sg13_lv_pmos w=2u l=0.5u
-vsump sump 0 0.2
-vsumn sumn 0 0.2
+* comparator as the load, master tracking (clk low)
+vclk clk 0 0
+vclkb clkb 0 {vdd}
+xcmp v2p v2n sump sumn clk clkb mp mn sp sn pd bias_cmp vdd 0 comparator
 
 .control
 op

@@ -1,0 +1,149 @@
+Plan review findings
+====================
+
+Each finding of the plan review is listed with its failing case, its
+severity, the fix taken and the run that covers it. The figures come from the
+schematic (xschem leaves and the SPICE comparator and top level) through
+``signoff sim`` unless a row says otherwise. "Next: corners" means the run
+belongs to the stage that closes corners and mismatch, "Next: model" the stage
+that builds the real-number model, and "Next: sequencer" the sequencer's
+testbench, reset test and flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 26 30 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+     - status
+   * - O1
+     - DAC pulse made by ANDing CLK with data loses 29 to 72 ps, a 2.2% gain
+       error at tt.
+     - major
+     - A PMOS clock switch pair driven by clockgen's matched CLK/CLKB steers
+       the source current between the data pair and a dump node. The data
+       pair is set by the hold latch while no current flows. Rin is rppd at
+       w = 2 um with the 35 ohm head resistance in its length.
+     - ``dac_pulse`` from the clk pin through clockgen, hold_retime and dac:
+       -0.13% at tt, -0.43% at slow_cold, +0.39% at fast_hot against ±0.4%.
+       Span row: see the results table.
+     - slow_cold misses ±0.4%; crossings next: corners
+   * - L4
+     - The same fault at ss, 1.08 V, 125 C: 22.8 ps short, span 142.6%.
+     - major
+     - As O1.
+     - As O1. The ss, 1.08 V, 125 C crossing has not been run.
+     - next: corners
+   * - O2
+     - The DAC gate line came unfiltered from a mirrored 10 uA reference,
+       23 nV/rtHz at the shunt.
+     - major
+     - The gate line ``vbp_dac`` is the 2 uA diode's gate through 2.2 Mohm of
+       rppd into 43 pF of cap_cmim (corner 1.4 to 1.9 kHz), never switched.
+     - ``dac_noise`` with bias and the bench's R_ref (``.noise``, an
+       estimate), scaled by the 50% duty: 4.7 nV/rtHz at tt, 5.6 nV/rtHz at
+       fast_hot, at 100 kHz at the shunt.
+     - done; noise sum missed, see B2
+   * - B1
+     - R_ref, the iref diode and its mirror give 22.9 nV/rtHz at the shunt.
+     - blocker
+     - As O2.
+     - As O2.
+     - done
+   * - O3
+     - A Gm-C unity-gain frequency of 775 MHz at 50 dB DC gain puts the
+       integrator's pole at 2.45 MHz.
+     - major
+     - v2 swing kept within ±50 mV and the Gm-C pole below 0.3 MHz.
+     - ``gmc_ac``, gmc_integrator loaded by the master pair: DC gain 54.9,
+       55.3 and 52.4 dB, unity-gain frequency 127, 138 and 112 MHz, pole 228,
+       238 and 268 kHz at tt, slow_cold and fast_hot. At fast_hot with
+       1.08 V the pole is 385 kHz (a crossing, outside the corners). The
+       model SNDR with the measured gain comes with the model.
+     - corners met; crossing missed; next: model
+   * - O4
+     - A 3 mV Gm-C offset and the ff_gm pair's own 3.3 mV put v2 at 304 mV.
+     - blocker
+     - ff_gm is AC coupled through 5.4 pF per side with its gates biased
+       through 590 kohm of rhigh (corner 27 to 78 kHz).
+     - The 30-sample closed-loop mismatch run at slow_cold and fast_hot, and
+       an ff_gm and summing-node offset bench referred to v2, are not built.
+     - next: corners
+   * - L1
+     - The reference sank to vss in power-down and was left out of a
+       power-down figure read from vdd, 17.9 uA in all.
+     - blocker
+     - 2 uA reference drawn out of ``iref`` and sourced by the IP's PMOS diode
+       from vdd, always on.
+     - ``powerdown`` at fast_hot reads the whole supply current: see the
+       results table.
+     - done
+   * - L2
+     - enable falling one cycle before the clock stops leaves the analog
+       blocks on.
+     - major
+     - The sequencer's reset is rst_n AND enable, asserted asynchronously
+       and released through two flops. The pins force pd high and
+       data_valid low.
+     - ``powerdown`` enters power-down this way (enable falls at 202 ns, the
+       clock stops on its next edge). The RTL pytest drops enable in each
+       phase with the clock stopped. The sequencer's self-checking
+       testbench comes next.
+     - partly done; next: sequencer
+   * - L3
+     - At fast_hot with CM 0 V an input pair whose drains sit at v2 is in
+       triode.
+     - major
+     - The Gm-C pair is folded into NMOS sinks near 0.24 V. ff_gm gates are
+       AC coupled and biased near 0.35 V. Summing nodes near 0.22 V.
+     - ``gmc_op`` and ``ff_op``: Vsd - Vdsat of the worst input device 103,
+       103, 52 and 45 mV for the Gm-C at tt, slow_cold, fast_hot and fast_hot
+       at 1.08 V; 458, 545, 319 and 281 mV for ff_gm.
+     - done
+   * - L5
+     - A trip search that ignores the previous decision times cycles with
+       about 40 mV of overdrive.
+     - major
+     - The comparator bench finds both conditional trip points and times
+       ±1 mV around each only in cycles whose previous decision it checks.
+     - ``comparator``: trip points ±11.6 mV at tt, the net overdrive is
+       1 mV to within 0.015 mV, regeneration 0.50 ns (schematic, tt). The
+       planted fault of a record that ignores the previous decision comes
+       with the faults.
+     - bench done; fault next
+   * - B2
+     - Gm-C input noise with gm·R = 2 is 9.4 nV/rtHz, not 7.
+     - major
+     - Budgeted at 9.5 nV/rtHz.
+     - ``gmc_noise`` (``.noise``, an estimate): Gm-C alone 14.0, 12.7 and
+       16.0 nV/rtHz at the shunt at 100 kHz at tt, slow_cold and fast_hot;
+       with the input network 15.8, 14.4 and 17.9. With the DAC's 5.6 the
+       fast_hot sum is 18.7 nV/rtHz against 15. It becomes the model's
+       noise source.
+     - missed, listed in signoff/pending
+   * - B3
+     - The quantisation line of 3 uV is 2.5 times too low.
+     - major
+     - Budgeted at 9 uV with both leaky zeros.
+     - The model bench with noise sources off and on.
+     - next: model
+   * - B4
+     - The 1099-cycle sine run takes about 20 minutes and CI 30 to 50.
+     - major
+     - One modulator bench with two bursts, a 512-cycle sine record,
+       reltol 1e-3 on the long transients.
+     - Cost per clock cycle and the wall time of each bench in
+       doc/performance.rst and in CI's log.
+     - done
+   * - B5
+     - 27 flops at 250 MHz draw 230 to 260 uA, and d_cosim hides them from
+       the power row.
+     - major
+     - Counters on a gated CLK/8. The modulator bench adds the supply power
+       of the synthesised sequencer at transistor level.
+     - ``modulator`` prints ``power_sequencer_mw`` apart: see the results
+       table.
+     - done
