@@ -6,7 +6,7 @@ LEAVES := integrator1 gmc_integrator ff_gm comparator_master comparator_slave \
           clockgen hold_retime dac bias
 CELLS := integrator1 gmc_integrator ff_gm comparator clockgen hold_retime dac bias
 
-.PHONY: all cells sequencer stimulus run test clean
+.PHONY: all cells sequencer stimulus run test records clean
 
 all: cells sequencer stimulus
 
@@ -84,3 +84,8 @@ build/stimulus/clock_sine.inc: scripts/clock_pwl.py
 build/stimulus/clock_powerdown.inc: scripts/clock_pwl.py
 	@mkdir -p build/stimulus
 	python3 $< --cycles 60 --seed 252 --stop-after 204e-9 $@
+
+# Design-review records: benches with no row of their own, at every corner
+RECORDS := gmc_ac gmc_noise gmc_op ff_op dac_pulse dac_noise sequencer_power
+records: all
+	signoff sim signoff/skashunt.toml $(RECORDS) --corner tt,slow_cold,fast_hot -j 4 --out build/records

@@ -21,7 +21,7 @@ EDGE = 50e-12
 
 
 def pwl(points):
-    return "pwl(" + " ".join("%.4e %s" % point for point in points) + ")"
+    return "pwl(" + " ".join("%.6e %s" % point for point in points) + ")"
 
 
 def modulator_deck(env):
@@ -53,7 +53,7 @@ xdut inp inn clk rst_n enable len1 len1 len0 len0 len0 len0 iref dout data_valid
 * Long transient: reltol 1e-3 halves the run time (doc/performance.rst)
 .options reltol=1e-3
 .control
-tran 200p %.4e
+tran 200p %.6e
 wrdata modulator.dat v(dout) v(data_valid) v(enable) i(vdd)
 .endc
 .end

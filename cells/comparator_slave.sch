@@ -11,10 +11,9 @@ C {ipin.sym} -300 80 0 0 {name=p3 lab=clk}
 C {ipin.sym} -300 120 0 0 {name=p4 lab=clkb}
 C {opin.sym} -300 160 0 0 {name=p5 lab=sp}
 C {opin.sym} -300 200 0 0 {name=p6 lab=sn}
-C {ipin.sym} -300 240 0 0 {name=p7 lab=pd}
-C {ipin.sym} -300 280 0 0 {name=p8 lab=bias}
-C {iopin.sym} -300 320 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -300 360 0 0 {name=p10 lab=vss}
+C {iopin.sym} -300 240 0 0 {name=p7 lab=bias}
+C {iopin.sym} -300 280 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -300 320 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=mp}
@@ -65,17 +64,11 @@ C {lab_pin.sym} -20 400 0 0 {name=l30 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 430 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {80 uA: low level near 0.3 V} 60 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 400 0 0 {name=MSPD w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 370 0 1 {name=l33 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 400 400 0 0 {name=l34 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 440 430 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 400 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {pd: rest at decision -1} 480 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 400 0 0 {name=CSP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 840 370 0 0 {name=l37 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 840 430 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 420 400 0 0 {name=CSP model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 420 370 0 0 {name=l33 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 420 430 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {wire to hold latch and ELD} 480 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 400 0 0 {name=CSN model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 840 370 0 0 {name=l35 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 840 430 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {wire to hold latch and ELD} 900 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 400 0 0 {name=CSN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1260 370 0 0 {name=l39 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1260 430 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {wire to hold latch and ELD} 1320 330 0 0 0.2 0.2 {}

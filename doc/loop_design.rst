@@ -43,19 +43,22 @@ One DAC pulse (125 uA for 2 ns) moves v1 differentially by
 referred to the master input v2, the block weights follow:
 
 =======================  ===============================  ==========================
-weight                   requirement                      value for Uv = 13.9 mV
+weight                   requirement                      value for Uv = 15 mV
 =======================  ===============================  ==========================
-ELD trip points          e Uv at v2                       ±10.8 mV
-feed-forward             Gff / gm_m = A Uv / q1           8.4
-Gm-C rate                wu = (B/2) Uv / (q1 T)           5.5e8 rad/s (87 MHz)
+ELD trip points          e Uv at v2                       ±11.6 mV
+feed-forward             Gff / gm_m = A Uv / q1           9.1
+Gm-C rate                wu = (B/2) Uv / (q1 T)           5.9e8 rad/s (94 MHz)
 =======================  ===============================  ==========================
 
 Uv is set by the comparator. The master's v2 pair has gm_m of about 58 uS and
-its ELD current of 0.76 uA places the two trip points at ±10.8 mV (comparator
-bench, schematic, tt), so Uv = 10.8 / 0.775 = 13.9 mV. The feed-forward
-transconductor then needs Gff of about 0.49 mS, and the Gm-C integrator the
-rate above. The v2 swing at -3 dBFS is about ±18 mV, which leaves room for
-the master's offset inside the ±50 mV range of v2.
+its ELD current of 0.76 uA places the two trip points at ±11.6 mV with the
+feed-forward stage on the summing nodes (``comparator`` bench, schematic,
+tt), so Uv = 11.6 / 0.775 = 15 mV. The feed-forward transconductor then
+needs Gff of about 0.53 mS and gives 0.43 mS (``ff_op``, tt), a weight about
+20% low. The Gm-C integrator's C2 is sized for the rate above and gives
+93 MHz (``gmc_ac``, tt). In the sampled calculation the v2 swing at +70% of
+full scale is 8 to 19 mV. The transistor loop holds v2 near 40 mV at ±70%,
+for a reason that is still open (doc/notes/modulator.rst).
 
 Uv is a compromise. A larger Uv asks more Gff of the feed-forward stage for
 the same gm_m. A smaller Uv lets the master latch's offset, referred to v2

@@ -18,3 +18,15 @@ A second, smaller memory term came from the master outputs settling through
 R_L·C during CLK low. The load was cut from 30 kohm to 13 kohm, which brings
 the time constant near 0.3 ns, so the previous decision decays below 0.1 mV
 within the 2 ns of CLK low.
+
+Power-down current through the slave load
+=========================================
+
+The first comparator pulled ``sp`` to vss in power-down so that the slave
+rested at a defined decision. That switch sank the whole supply through the
+13 kohm slave load, and the ``powerdown`` bench read 188 uA at fast_hot
+against 10 uA. The switch and the slave's pd pin were removed. The slave's
+tails hang from the master's bias diode, which pd pulls down, so its outputs
+rest at vdd through the loads with no current. A trial of the same bench with
+a branch in each block's supply (sequencer replaced by bench sources) then
+read 5.3 uA for the analog blocks, 1.6 uA of it in the comparator.
