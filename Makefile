@@ -66,24 +66,18 @@ build/sequencer/sequencer_cosim.inc: benches/sequencer_cosim.inc build/sequencer
 	sed 's#\$$ROOT#$(CURDIR)#g' $< > $@
 
 # Bench clocks, each from its own fixed seed
-STIMULI := comparator modulator sine powerdown
+STIMULI := comparator modulator sine powerdown dac
+CLOCK_comparator := --cycles 3 --seed 1
+CLOCK_modulator := --cycles 700 --seed 250
+CLOCK_sine := --cycles 605 --seed 251
+CLOCK_powerdown := --cycles 60 --seed 252 --stop-after 204e-9
+CLOCK_dac := --cycles 20 --seed 253
+
 stimulus: $(STIMULI:%=build/stimulus/clock_%.inc)
 
-build/stimulus/clock_comparator.inc: scripts/clock_pwl.py
+build/stimulus/clock_%.inc: scripts/clock_pwl.py
 	@mkdir -p build/stimulus
-	python3 $< --cycles 3 --seed 1 $@
-
-build/stimulus/clock_modulator.inc: scripts/clock_pwl.py
-	@mkdir -p build/stimulus
-	python3 $< --cycles 700 --seed 250 $@
-
-build/stimulus/clock_sine.inc: scripts/clock_pwl.py
-	@mkdir -p build/stimulus
-	python3 $< --cycles 605 --seed 251 $@
-
-build/stimulus/clock_powerdown.inc: scripts/clock_pwl.py
-	@mkdir -p build/stimulus
-	python3 $< --cycles 60 --seed 252 --stop-after 204e-9 $@
+	python3 $< $(CLOCK_$*) $@
 
 # Design-review records: benches with no row of their own, at every corner
 RECORDS := gmc_ac gmc_noise gmc_op ff_op dac_pulse dac_noise sequencer_power

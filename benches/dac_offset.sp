@@ -9,9 +9,9 @@ Vsense ref_s 0 0
 Fref iref 0 Vsense 1
 Vpd pd 0 0
 
-* 250 MHz clock, 50 ps edges, 50 ohm source
-Vclk clk_src 0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n)
-Rclk clk_src clk_in 50
+* 250 MHz bench clock, 50 ps edges, 1 ps rms jitter, 50 ohm source
+.include $ROOT/build/stimulus/clock_dac.inc
+Xclock clk_in 0 clock_source
 
 * slave outputs, alternating decisions through 10 kohm
 Vsp sp_src 0 PWL(0 0.3 0.05n 0.3 0.25n {vdd-0.15} 2.05n {vdd-0.15} 2.3n {vdd} 4.05n {vdd} 4.25n {vdd-0.15} 6.05n {vdd-0.15} 6.3n 0.3 8.05n 0.3) r=0.05n td=1.025n

@@ -10,6 +10,8 @@ Fref iref 0 Vsense 1
 Vpd pd 0 0
 
 * 250 MHz clock, 50 ps edges, 50 ohm source
+* The clock has no jitter here, because this bench measures each pulse's
+* charge to 0.1%, and 1 ps of jitter would move it by 0.05%.
 Vclk clk_src 0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n)
 Rclk clk_src clk_in 50
 

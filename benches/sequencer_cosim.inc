@@ -20,8 +20,18 @@ Alogic [d_clk d_rst_n d_enable d_len5 d_len4 d_len3 d_len2 d_len1 d_len0]
 * Drive the outputs through kit buffers
 Aout [d_pd d_int_reset d_data_valid] [bridge_pd bridge_int_reset bridge_data_valid] sequencer_drive
 .model sequencer_drive dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
-Xpd pd bridge_pd vdd vss sg13g2_buf_2
-Xint_reset int_reset bridge_int_reset vdd vss sg13g2_buf_2
-Xdata_valid data_valid bridge_data_valid vdd vss sg13g2_buf_2
+
+* Repeat the pin gating in kit cells
+* The bridges read 0 at the operating point, before Icarus first runs, which
+* would start every run from an active operating point. The DAC gate line
+* then keeps that wrong start for its 100 us settling time, so the pins'
+* gating of the RTL is repeated here, where it holds at the operating point.
+Xpins pins_ok rst_n enable vdd vss sg13g2_and2_1
+Xpd_gate pd_gated bridge_pd pins_ok vdd vss sg13g2_nand2b_1
+Xint_reset_gate int_reset_gated bridge_int_reset pins_ok vdd vss sg13g2_nand2b_1
+Xvalid_gate valid_gated bridge_data_valid pins_ok vdd vss sg13g2_and2_1
+Xpd pd pd_gated vdd vss sg13g2_buf_2
+Xint_reset int_reset int_reset_gated vdd vss sg13g2_buf_2
+Xdata_valid data_valid valid_gated vdd vss sg13g2_buf_2
 
 .ends sequencer

@@ -28,4 +28,8 @@ xwv2p v2p vss cparasitic C=5f
 xwv2n v2n vss cparasitic C=5f
 xwclk clk_a vss cparasitic C=15f
 xwclkb clkb_a vss cparasitic C=15f
+xwdp dp vss cparasitic C=10f
+xwdn dn vss cparasitic C=10f
+xwvbp vbp_dac vss cparasitic C=20f
+xwpd pd vss cparasitic C=30f
 .ends skashunt

@@ -58,11 +58,11 @@ testbench, reset test and flow.
        integrator's pole at 2.45 MHz.
      - major
      - v2 swing kept within ±50 mV and the Gm-C pole below 0.3 MHz.
-     - ``gmc_ac``, gmc_integrator loaded by the master pair: DC gain 54.9,
-       55.3 and 52.4 dB, unity-gain frequency 127, 138 and 112 MHz, pole 228,
-       238 and 268 kHz at tt, slow_cold and fast_hot. At fast_hot with
-       1.08 V the pole is 385 kHz (a crossing, outside the corners). The
-       model SNDR with the measured gain comes with the model.
+     - ``gmc_ac``, gmc_integrator loaded by the real comparator: DC gain
+       55.1, 55.8 and 52.7 dB, unity-gain frequency 92.8, 92.9 and 88.9 MHz,
+       pole 164, 151 and 205 kHz at tt, slow_cold and fast_hot. At fast_hot
+       with 1.08 V (a crossing) the DC gain is 43.4 dB and the pole 590 kHz.
+       The model SNDR with the measured gain comes with the model.
      - corners met; crossing missed; next: model
    * - O4
      - A 3 mV Gm-C offset and the ff_gm pair's own 3.3 mV put v2 at 304 mV.
@@ -78,8 +78,9 @@ testbench, reset test and flow.
      - blocker
      - 2 uA reference drawn out of ``iref`` and sourced by the IP's PMOS diode
        from vdd, always on.
-     - ``powerdown`` at fast_hot reads the whole supply current: see the
-       results table.
+     - ``powerdown`` at fast_hot reads the whole supply current, the
+       reference branch and the sequencer's transistor netlist included:
+       7.37 uA against 10 uA.
      - done
    * - L2
      - enable falling one cycle before the clock stops leaves the analog
@@ -99,9 +100,10 @@ testbench, reset test and flow.
      - major
      - The Gm-C pair is folded into NMOS sinks near 0.24 V. ff_gm gates are
        AC coupled and biased near 0.35 V. Summing nodes near 0.22 V.
-     - ``gmc_op`` and ``ff_op``: Vsd - Vdsat of the worst input device 103,
-       103, 52 and 45 mV for the Gm-C at tt, slow_cold, fast_hot and fast_hot
-       at 1.08 V; 458, 545, 319 and 281 mV for ff_gm.
+     - ``gmc_op`` and ``ff_op``: Vsd - Vdsat of the worst input device 78,
+       69, 67 and 25 mV for the Gm-C at tt, slow_cold, fast_hot and fast_hot
+       at 1.08 V; 458, 545, 319 and 281 mV for ff_gm (first cut, before the
+       Gm-C rework).
      - done
    * - L5
      - A trip search that ignores the previous decision times cycles with
@@ -109,19 +111,19 @@ testbench, reset test and flow.
      - major
      - The comparator bench finds both conditional trip points and times
        ±1 mV around each only in cycles whose previous decision it checks.
-     - ``comparator``: trip points ±11.6 mV at tt, the net overdrive is
-       1 mV to within 0.015 mV, regeneration 0.50 ns (schematic, tt). The
-       planted fault of a record that ignores the previous decision comes
-       with the faults.
+     - ``comparator``: trip points ±11.7, ±8.8 and ±12.2 mV at tt,
+       slow_cold and fast_hot, net overdrive 1 mV to within 0.015 mV,
+       regeneration 0.50, 0.59 and 0.57 ns. The planted fault of a record
+       that ignores the previous decision comes with the faults.
      - bench done; fault next
    * - B2
      - Gm-C input noise with gm·R = 2 is 9.4 nV/rtHz, not 7.
      - major
      - Budgeted at 9.5 nV/rtHz.
-     - ``gmc_noise`` (``.noise``, an estimate): Gm-C alone 14.0, 12.7 and
+     - ``gmc_noise`` (``.noise``, an estimate): Gm-C alone 13.9, 12.5 and
        16.0 nV/rtHz at the shunt at 100 kHz at tt, slow_cold and fast_hot;
-       with the input network 15.8, 14.4 and 17.9. With the DAC's 5.6 the
-       fast_hot sum is 18.7 nV/rtHz against 15. It becomes the model's
+       with the input network 15.7, 14.2 and 17.9. With the DAC's 5.6 the
+       fast_hot sum is 18.8 nV/rtHz against 15. It becomes the model's
        noise source.
      - missed, listed in signoff/pending
    * - B3

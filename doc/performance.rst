@@ -23,9 +23,24 @@ reltol 1e-3. The block benches keep reltol 1e-4.
 Wall time of each bench
 =======================
 
-In the first whole ``signoff run`` (all benches at once on 8 cores, so every
-run shared the machine) the spec check took 1576 s. The modulator bench ran
-about 25 minutes a corner, with the sequencer's power run beside it, and the
-sine bench about 25 minutes. Both are over their targets (30 minutes for the
-whole of CI, 15 minutes for the sine run), and the overrun is listed in
-signoff/pending. CI prints its own wall time at the end of its log.
+A whole run of ``.ci/run`` in a fresh clone with an empty HOME, on this
+8-core machine, took 1616 s, of which the spec check took 1610 s with every
+bench sharing the machine. CI prints the wall time of each bench
+(``scripts/bench_times.py``) and its own total at the end of its log. In that
+run:
+
+============  ===========================  ==========
+bench         corners                      wall time
+============  ===========================  ==========
+modulator     tt, slow_cold, fast_hot      26 min each, in parallel
+sine          tt                           25 min
+powerdown     fast_hot                     9 min
+comparator    tt, slow_cold, fast_hot      5 min each
+dac_offset    30 samples at each corner    17 to 18 CPU-min a corner
+gmc_offset    30 samples at each corner    1 to 1.5 CPU-min a corner
+startup       tt, slow_cold, fast_hot      1.5 min each
+gmc_loop      tt, slow_cold, fast_hot      3 s each
+============  ===========================  ==========
+
+The whole of CI meets its 30-minute aim. The sine run misses its 15-minute
+aim, which is listed in signoff/pending.

@@ -30,3 +30,17 @@ clock cycle instead of 75, because each clock event restarts the analog step
 just after the edge. The run time per cycle roughly doubles (1.9 s against
 0.85 s at tt). The synthesised netlist at transistor level is slower still
 (6 s a cycle), so d_cosim stays and the cost is counted in the CI budget.
+
+Span low at fast_hot from an active operating point
+---------------------------------------------------
+The first whole runs gave a span of 135.9% at fast_hot, 138.3% at tt and
+140.4% at slow_cold. A check of the loop's currents at fast_hot and +70%
+showed that the DAC delivered 3.5% more charge with the sequencer in d_cosim
+than with bench sources for pd and int_reset. The d_cosim bridges read 0 at
+the operating point, before Icarus first runs, so every run started from an
+active operating point (720 uA of supply) instead of power-down (5 uA). The
+DAC gate line is filtered at about 2 kHz and kept that wrong start for the
+whole run. The pin gating of the RTL (pd high and data_valid low while rst_n
+or enable is low) is now repeated in kit cells in the co-simulation wrapper,
+where it holds at the operating point. On the chip the gate line settles
+during the power-on time, which is a datasheet condition.
