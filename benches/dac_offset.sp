@@ -49,7 +49,7 @@ Xint inp inn v1p v1n reset 0 integrator1
 .ic v(v1p)={vin_cm+0.05} v(v1n)={vin_cm+0.05}
 
 * settle for 32 ns, then average over eight whole cycles
-.tran 20p 68n
+.tran 100p 68n
 .save i(Vap) i(Van)
 
 .control
