@@ -29,7 +29,8 @@ testbench, reset test and flow.
        w = 2 um with the 35 ohm head resistance in its length.
      - ``dac_pulse`` from the clk pin through clockgen, hold_retime and dac:
        -0.13% at tt, -0.43% at slow_cold, +0.39% at fast_hot against ±0.4%.
-       Span row: see the results table.
+       Span row (``modulator``): 140.18, 141.68 and 140.49% FS at tt,
+       slow_cold and fast_hot.
      - slow_cold misses ±0.4%; crossings next: corners
    * - L4
      - The same fault at ss, 1.08 V, 125 C: 22.8 ps short, span 142.6%.
@@ -71,6 +72,7 @@ testbench, reset test and flow.
        through 590 kohm of rhigh (corner 27 to 78 kHz).
      - The 30-sample closed-loop mismatch run at slow_cold and fast_hot, and
        an ff_gm and summing-node offset bench referred to v2, are not built.
+       The span row at every corner runs with AC coupling in place.
      - next: corners
    * - L1
      - The reference sank to vss in power-down and was left out of a
@@ -146,6 +148,6 @@ testbench, reset test and flow.
      - major
      - Counters on a gated CLK/8. The modulator bench adds the supply power
        of the synthesised sequencer at transistor level.
-     - ``modulator`` prints ``power_sequencer_mw`` apart: see the results
-       table.
+     - ``modulator`` prints ``power_sequencer_mw`` apart: 0.076 mW of
+       0.931 mW at tt.
      - done

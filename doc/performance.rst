@@ -24,7 +24,7 @@ Wall time of each bench
 =======================
 
 A whole run of ``.ci/run`` in a fresh clone with an empty HOME, on this
-8-core machine, took 1616 s, of which the spec check took 1610 s with every
+8-core machine, took 1557 s, of which the spec check took 1551 s with every
 bench sharing the machine. CI prints the wall time of each bench
 (``scripts/bench_times.py``) and its own total at the end of its log. In that
 run:
@@ -33,12 +33,12 @@ run:
 bench         corners                      wall time
 ============  ===========================  ==========
 modulator     tt, slow_cold, fast_hot      26 min each, in parallel
-sine          tt                           25 min
-powerdown     fast_hot                     9 min
-comparator    tt, slow_cold, fast_hot      5 min each
-dac_offset    30 samples at each corner    17 to 18 CPU-min a corner
-gmc_offset    30 samples at each corner    1 to 1.5 CPU-min a corner
-startup       tt, slow_cold, fast_hot      1.5 min each
+sine          tt                           24 min
+powerdown     fast_hot                     8 min
+comparator    tt, slow_cold, fast_hot      4.5 min each
+dac_offset    30 samples at each corner    11 to 13 CPU-min a corner
+gmc_offset    30 samples at each corner    1 to 1.2 CPU-min a corner
+startup       tt, slow_cold, fast_hot      1.3 min each
 gmc_loop      tt, slow_cold, fast_hot      3 s each
 ============  ===========================  ==========
 

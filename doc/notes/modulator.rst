@@ -20,7 +20,7 @@ agreed with every decision at zero input with c = 0, but needed c of 22 to
 decisions fits the data as well, so it looks like a slow memory term in the
 quantizer or at the summing nodes. An equalising switch across the summing
 nodes during CLK high did not change it. The loop still converts (span
-138.2% at tt), but v2 then uses most of its ±50 mV range. The cause is open
+140.2% at tt), but v2 then uses most of its ±50 mV range. The cause is open
 and must be found before the model can claim agreement.
 
 Co-simulation cost
@@ -42,5 +42,7 @@ active operating point (720 uA of supply) instead of power-down (5 uA). The
 DAC gate line is filtered at about 2 kHz and kept that wrong start for the
 whole run. The pin gating of the RTL (pd high and data_valid low while rst_n
 or enable is low) is now repeated in kit cells in the co-simulation wrapper,
-where it holds at the operating point. On the chip the gate line settles
-during the power-on time, which is a datasheet condition.
+where it holds at the operating point. The span is now 140.18, 141.68 and
+140.49% FS at tt, slow_cold and fast_hot (``modulator`` in CI). On the chip
+the gate line settles during the power-on time, which is a datasheet
+condition.

@@ -23,27 +23,31 @@ Delta-Sigma Modulator Clocked at 6GHz in 45nm CMOS", Fig. 8.7.1 and 8.7.2).
 
 Every figure below comes from the schematic (xschem leaves, the SPICE
 comparator and top level, the sequencer in d_cosim or as its synthesised
-transistor netlist where the row says so) through `signoff run` or
-`signoff sim` on the bench named. Nothing is extracted yet, and the model is
+transistor netlist where the row says so), from the whole `signoff run` of
+`.ci/run` in a fresh clone, on the bench named. Nothing is extracted yet, and the model is
 not built yet. The whole list of what is still open is `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| comparator regeneration, 1 mV beyond the conditional trip point | ≤ 1.5 ns (extracted) | 0.50 ns | 0.59 ns | 0.57 ns | comparator |
+| comparator regeneration, 1 mV beyond the conditional trip point | ≤ 1.5 ns (extracted) | 0.50 ns | 0.59 ns | 0.57 ns | comparator (schematic only) |
 | conditional trip points at v2 | | ±11.7 mV | ±8.8 mV | ±12.2 mV | comparator |
-| enable to data-valid | ≤ 400 ns | 300.1 ns | 300.2 ns | 300.1 ns | modulator |
-| span, +70% minus -70% of full scale | 137.5 to 142.5% FS | SPAN_TT | SPAN_SC | SPAN_FH | modulator |
-| active power (sequencer share apart) | ≤ 1.3 mW | POWER_TT | | | modulator |
-| -3 dBFS tone amplitude error | ≤ 2.5% FS | SINE_TT | | | sine |
-| power-down current, clock stopped, sequencer as transistors | ≤ 10 uA | | | 7.37 uA | powerdown |
+| enable to data-valid | ≤ 400 ns | 300.2 ns | 300.3 ns | 300.2 ns | modulator |
+| span, +70% minus -70% of full scale | 137.5 to 142.5% FS | 140.18% FS | 141.68% FS | 140.49% FS | modulator |
+| active power, of which the sequencer | ≤ 1.3 mW (tt) | 0.931 mW, 0.076 mW | 0.717 mW, 0.060 mW | 1.207 mW, 0.104 mW | modulator |
+| -3 dBFS tone amplitude error | ≤ 2.5% FS | 0.37% FS | | | sine |
+| power-down current, clock stopped, sequencer as transistors | ≤ 10 uA (fast_hot) | | | 7.37 uA | powerdown |
 | Gm-C offset at the shunt, mean ± 3 sigma of 30 samples | ±4 mV | -1.70 to +1.99 mV over the three corners | | | gmc_offset |
-| DAC offset at the shunt, mean ± 3 sigma of 30 samples | ±4 mV | -0.95 to +0.79 mV over the three corners | | | dac_offset |
+| DAC offset at the shunt, mean ± 3 sigma of 30 samples | ±4 mV | -1.03 to +0.77 mV over the three corners | | | dac_offset |
 | CMFB phase margin | ≥ 45 deg | 54.0 deg | 59.0 deg | 54.6 deg | gmc_loop |
 | CMFB start-up from either rail | ≤ 200 ns | 110 ns | 131 ns | 136 ns | startup |
 | model SNDR, model agreement, sequencer rows | | not built yet | | | |
 
+The wake-time stretch goal of 200 ns is missed (300 ns), because N_bias and
+N_settle are 40 and 32 cycles.
+
 The noise of the front end is an estimate from `.noise`, since the circuit
-is clocked: 15.7 nV/rtHz (tt) and 17.9 nV/rtHz (fast_hot) at the shunt at
+is clocked, taken with `signoff sim` on the schematic (`make records` runs
+these benches): 15.7 nV/rtHz (tt) and 17.9 nV/rtHz (fast_hot) at the shunt at
 100 kHz for the input network and the Gm-C integrator (`gmc_noise`), and 4.7
 and 5.6 nV/rtHz for the DAC with its bias and R_ref (`dac_noise`), against
 15 nV/rtHz in all.
