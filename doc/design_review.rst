@@ -140,8 +140,9 @@ testbench, reset test and flow.
      - One modulator bench with two bursts, a 512-cycle sine record,
        reltol 1e-3 on the long transients.
      - Cost per clock cycle and the wall time of each bench in
-       doc/performance.rst and in CI's log.
-     - done
+       doc/performance.rst and in CI's log: CI 26 minutes on 8 cores, the
+       sine run 24 minutes against its 15-minute aim.
+     - CI met; sine run time missed, listed in signoff/pending
    * - B5
      - 27 flops at 250 MHz draw 230 to 260 uA, and d_cosim hides them from
        the power row.
