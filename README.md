@@ -87,3 +87,8 @@ with `bash .ci/run`.
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | loop design, design review table, performance and design notes |
 | `tests/` | pytest tests, planted faults and test inputs |
+
+The first cut of each leaf schematic was placed from a device list by a
+one-off script that is not kept: every device stands on a grid with net
+labels on its pins and no wires, and the reason for its size beside it. The
+schematics are the sources from here on and are edited in xschem.
