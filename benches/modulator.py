@@ -54,7 +54,7 @@ xdut inp inn clk rst_n enable len1 len1 len0 len0 len0 len0 iref dout data_valid
 .options reltol=1e-3
 .control
 tran 200p %.6e
-wrdata modulator.dat v(dout) v(data_valid) v(enable) i(vdd)
+wrdata modulator.dat v(dout) v(data_valid) i(vdd)
 .endc
 .end
 """ % (pwl([(0, "0"), (5e-9, "0"), (5e-9 + EDGE, "{vdd}")]),
@@ -90,7 +90,7 @@ def main():
         sequencer_run = pool.submit(sequencer_power, env)
         tr.run(folder, "modulator", deck, minutes=40)
         sequencer = sequencer_run.result()
-    time, (dout, valid, enable, idd) = tr.read_columns(Path(folder, "modulator.dat"))
+    time, (dout, valid, idd) = tr.read_columns(Path(folder, "modulator.dat"))
 
     # Wake time of each burst
     wakes = []

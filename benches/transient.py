@@ -100,20 +100,22 @@ def first_rise(time, values, level, after=0.0):
 
 def mean_over(time, values, start, stop):
     """Time average of a waveform between two instants (trapezoids)."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise SystemExit("averaging window %.3g to %.3g s lies outside the run" % (start, stop))
     total = 0.0
     for k in range(1, len(time)):
         left, right = max(time[k - 1], start), min(time[k], stop)
         if right > left:
-            middle = (left + right) / 2
-            total += value_at(time[k - 1:k + 1], values[k - 1:k + 1], middle) * (right - left)
+            total += (value_at(time, values, left) + value_at(time, values, right)) / 2 * (right - left)
     return total / (stop - start)
 
 
 def sample_bits(time, dout, data_valid, vdd, count, after=0.0):
-    """The first count bits of dout in cycles where data_valid is high.
+    """The first count bits of dout in consecutive cycles with data_valid high.
 
     dout changes just after each CLK rise, so each bit is read at the
-    following CLK fall.
+    following CLK fall. A burst that ends before count bits fails, so that
+    bits are never taken from a later burst.
     """
     bits = []
     cycle = 0
@@ -126,4 +128,6 @@ def sample_bits(time, dout, data_valid, vdd, count, after=0.0):
             raise SystemExit("only %d valid bits before the end of the run" % len(bits))
         if value_at(time, data_valid, when) > vdd / 2:
             bits.append(1 if value_at(time, dout, when) > vdd / 2 else 0)
+        elif bits:
+            raise SystemExit("data_valid fell after %d of %d bits" % (len(bits), count))
     return bits

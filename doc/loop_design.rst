@@ -54,10 +54,11 @@ Uv is set by the comparator. The master's v2 pair has gm_m of about 58 uS and
 its ELD current of 0.76 uA places the two trip points at ±11.6 mV with the
 feed-forward stage on the summing nodes (``comparator`` bench, schematic,
 tt), so Uv = 11.6 / 0.775 = 15 mV. The feed-forward transconductor then
-needs Gff of about 0.53 mS and gives 0.43 mS (``ff_op``, tt), a weight about
+needs Gff of about 0.53 mS and gives 0.43 mS (``ff_op``, schematic, tt), a weight about
 20% low. The Gm-C integrator's C2 is sized for the rate above and gives
-93 MHz (``gmc_ac``, tt). In the sampled calculation the v2 swing at +70% of
-full scale is 8 to 19 mV. The transistor loop holds v2 near 40 mV at ±70%,
+93 MHz (``gmc_ac``, schematic, tt). In the sampled calculation the v2 swing at +70% of
+full scale is 8 to 19 mV. The transistor loop (schematic, trial transients at
+tt) holds v2 near 40 mV at ±70%,
 for a reason that is still open (doc/notes/modulator.rst).
 
 Uv is a compromise. A larger Uv asks more Gff of the feed-forward stage for

@@ -1,8 +1,8 @@
 Simulation cost
 ===============
 
-The cost of a transient of the whole modulator was measured at tt on this
-project's 8-core machine, one thread per ngspice run.
+The cost of a transient of the whole modulator (schematic) was measured at tt
+on this project's 8-core machine, one thread per ngspice run.
 
 ===============================================  ================  ==============
 run                                              time points/cycle  seconds/cycle

@@ -1,6 +1,9 @@
 Comparator: slave kickback cancelled the ELD
 ============================================
 
+Figures in these notes come from ``signoff sim`` runs of the named benches on
+the schematic, unless a note says otherwise.
+
 In the first cut of the comparator the two conditional trip points sat at
 +0.14 mV and -0.76 mV, although a DC sweep of the master with the ELD pair
 steered placed them near ±18 mV. At each CLK rise the slave leaves its latched

@@ -1,6 +1,9 @@
 DAC and bias design notes
 =========================
 
+Figures in these notes come from ``signoff sim`` runs of the named benches on
+the schematic, unless a note says otherwise.
+
 Gate leakage through the filter
 -------------------------------
 The first DAC source (250 um by 8 um) drew about 5 nA of gate current through

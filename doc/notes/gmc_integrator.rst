@@ -1,6 +1,9 @@
 Gm-C integrator design notes
 ============================
 
+Figures in these notes come from ``signoff sim`` runs of the named benches on
+the schematic, unless a note says otherwise.
+
 Slow wake-up from large gates
 -----------------------------
 Large matched gates charged from the 10 uA bias current made the first cut

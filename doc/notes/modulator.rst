@@ -1,6 +1,9 @@
 Modulator design notes
 ======================
 
+Figures in these notes come from ``signoff sim`` runs of the named benches on
+the schematic, unless a note says otherwise.
+
 v2 excursions with the first Gm-C rate
 --------------------------------------
 The first Gm-C integrator was sized for a unity-gain frequency of 126 MHz,

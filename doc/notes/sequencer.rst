@@ -1,6 +1,9 @@
 Sequencer design notes
 ======================
 
+Figures in these notes come from ``signoff sim`` runs of the named benches on
+the schematic, unless a note says otherwise.
+
 int_reset unknown at start
 --------------------------
 With both pins low from time 0 there is no reset edge in simulation, so
