@@ -21,7 +21,7 @@ cvbc vbc 0 100f
 
 * Clock through the IP's clock generator, rising at 1, 5 and 9 ns
 xck ckpin 0 clock_source
-xclkgen ckpin clk clkb vdd 0 clockgen
+xclkgen ckpin pd clk clkb vdd 0 clockgen
 
 * v2 through the Gm-C integrator's output impedance and C2
 vinp inp 0 pwl(0 {0.35+sprev*0.025} 6n {0.35+sprev*0.025} 6.1n {0.35+xval/2})
@@ -33,7 +33,7 @@ xc2n v2n 0 cap_cmim w=10u l=10u m=1
 
 * Feed-forward stage on the summing nodes, its input at rest
 vv1 v1 0 {vin_cm+0.05}
-xff v1 v1 sump sumn pd bias_ff vdd 0 ff_gm
+xff v1 v1 sump sumn 0 pd bias_ff vdd 0 ff_gm
 
 xdut v2p v2n sump sumn clk clkb mp mn sp sn pd bias_cmp vdd 0 comparator
 

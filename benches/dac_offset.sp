@@ -20,7 +20,7 @@ Rsp sp_src sp 10k
 Rsn sn_src sn 10k
 
 * blocks
-Xclk clk_in clk clkb vdd 0 clockgen
+Xclk clk_in pd clk clkb vdd 0 clockgen
 Xhold sp sn clk clkb dp dn dout vdd 0 hold_retime
 Xbias iref pd vbp vbc bias_gmc bias_ff bias_cmp vdd 0 bias
 Xdac dp dn clk clkb v1p_dac v1n_dac vbp vbc pd vdd vss_dac dac

@@ -20,7 +20,7 @@ vinn inn cm dc 0 ac -0.5
 rsp inp ip 100
 rsn inn in 100
 xint ip in v1p v1n reset 0 integrator1
-xff v1p v1n ffp ffn pd bias_ff vdd 0 ff_gm
+xff v1p v1n ffp ffn 0 pd bias_ff vdd 0 ff_gm
 
 * zero-volt sources read the currents into the summing nodes
 vmeasp ffp sump 0

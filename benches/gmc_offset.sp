@@ -20,7 +20,7 @@ rsp inp ip 100
 rsn cm in 100
 xint ip in v1p v1n reset 0 integrator1
 xg v1p v1n v2p v2n reset pd bias_gmc vdd 0 gmc_integrator
-xff v1p v1n sump sumn pd bias_ff vdd 0 ff_gm
+xff v1p v1n sump sumn 0 pd bias_ff vdd 0 ff_gm
 
 * comparator as the load, master tracking (clk low)
 vclk clk 0 0

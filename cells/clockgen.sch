@@ -6,13 +6,16 @@ S {}
 E {}
 T {Clock generator} -400 -520 0 0 0.5 0.5 {}
 C {ipin.sym} -400 -400 0 0 {name=p_clk_in lab=clk_in}
-C {opin.sym} -400 -360 0 0 {name=p_clk lab=clk}
-C {opin.sym} -400 -320 0 0 {name=p_clkb lab=clkb}
-C {iopin.sym} -400 -280 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -400 -240 0 0 {name=p_vss lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=XA1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=clk_in}
-C {lab_pin.sym} 40 0 0 0 {name=l2 sig_type=std_logic lab=a1}
+C {ipin.sym} -400 -360 0 0 {name=p_pd lab=pd}
+C {opin.sym} -400 -320 0 0 {name=p_clk lab=clk}
+C {opin.sym} -400 -280 0 0 {name=p_clkb lab=clkb}
+C {iopin.sym} -400 -240 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -400 -200 0 0 {name=p_vss lab=vss}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 0 0 0 {name=XA1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -60 -20 0 0 {name=l1 sig_type=std_logic lab=clk_in}
+C {lab_pin.sym} -60 20 0 0 {name=l1b sig_type=std_logic lab=pd}
+C {lab_pin.sym} 60 0 0 0 {name=l2 sig_type=std_logic lab=a1}
+T {stops both phases in pd, clk high} -60 45 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 300 0 0 0 {name=XA2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 260 0 0 0 {name=l3 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 340 0 0 0 {name=l4 sig_type=std_logic lab=a2}
@@ -23,9 +26,11 @@ C {sg13g2_stdcells/sg13g2_inv_16.sym} 900 0 0 0 {name=XA4 VDD=vdd VSS=vss prefix
 C {lab_pin.sym} 860 0 0 0 {name=l7 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 940 0 0 0 {name=l8 sig_type=std_logic lab=clk}
 T {drives about 100 fF of switch gates and wire} 940 45 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 0 0 0 {name=XB1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1160 0 0 0 {name=l9 sig_type=std_logic lab=clk_in}
-C {lab_pin.sym} 1240 0 0 0 {name=l10 sig_type=std_logic lab=b1}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1200 0 0 0 {name=XB1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1140 -20 0 0 {name=l9 sig_type=std_logic lab=clk_in}
+C {lab_pin.sym} 1140 20 0 0 {name=l9b sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1260 0 0 0 {name=l10 sig_type=std_logic lab=b1}
+T {same cell and pin as XA1, so both phases see one delay} 1140 45 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 1500 0 0 0 {name=XB2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1460 0 0 0 {name=l11 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1540 0 0 0 {name=l12 sig_type=std_logic lab=b2}

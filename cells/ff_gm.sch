@@ -8,10 +8,11 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=v1p}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=v1n}
 C {opin.sym} -400 80 0 0 {name=p3 lab=sump}
 C {opin.sym} -400 120 0 0 {name=p4 lab=sumn}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=pd}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=bias}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
+C {ipin.sym} -400 160 0 0 {name=p9 lab=reset}
+C {ipin.sym} -400 200 0 0 {name=p5 lab=pd}
+C {ipin.sym} -400 240 0 0 {name=p6 lab=bias}
+C {iopin.sym} -400 280 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -400 320 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pd}
@@ -68,7 +69,7 @@ T {2.5 uA} 630 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=R1 w=0.5u l=233u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 220 0 0 {name=l37 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 900 280 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {120k, gate bias near 0.35 V} 930 290 0 0 0.2 0.2 {}
+T {120k, gate bias near 0.3 V} 930 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=C1 model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 220 0 0 {name=l39 sig_type=std_logic lab=v1p}
 C {lab_pin.sym} 1200 280 0 0 {name=l40 sig_type=std_logic lab=gp}
@@ -113,3 +114,43 @@ C {sg13g2_pr/rppd.sym} 0 750 0 0 {name=R4 w=2u l=1.5u model=rppd body=vss spicep
 C {lab_pin.sym} 0 720 0 0 {name=l63 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 0 780 0 0 {name=l64 sig_type=std_logic lab=s2}
 T {230 ohm, light degeneration} 30 790 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 1000 0 0 {name=XH1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 540 980 0 0 {name=l65 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 540 1020 0 0 {name=l66 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 660 1000 0 0 {name=l67 sig_type=std_logic lab=fastb}
+T {fast gate bias only in reset while powered} 540 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1000 0 0 {name=M14 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 970 0 0 {name=l68 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 1000 0 0 {name=l69 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 920 1030 0 0 {name=l70 sig_type=std_logic lab=fs}
+C {lab_pin.sym} 920 1000 0 0 {name=l71 sig_type=std_logic lab=vdd}
+T {fast bias switch} 930 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=R6 w=4u l=112u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 970 0 0 {name=l72 sig_type=std_logic lab=fs}
+C {lab_pin.sym} 1200 1030 0 0 {name=l74 sig_type=std_logic lab=vg}
+T {7.3k over R5 gives 0.275 vdd, near I R1 at every corner} 1230 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 1000 0 0 {name=R5 w=4u l=42u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 970 0 0 {name=l76 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1500 1030 0 0 {name=l77 sig_type=std_logic lab=fr}
+T {2.8k, 2k seen from vg, Cac settles in about 25 ns} 1530 1040 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 1250 0 0 {name=XH2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 560 1250 0 0 {name=l86 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 640 1250 0 0 {name=l87 sig_type=std_logic lab=fast}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1250 0 0 {name=M18 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1220 0 0 {name=l88 sig_type=std_logic lab=fr}
+C {lab_pin.sym} 880 1250 0 0 {name=l89 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 920 1280 0 0 {name=l90 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1250 0 0 {name=l91 sig_type=std_logic lab=vss}
+T {lifts R5 off vg after reset} 930 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1220 0 0 {name=l78 sig_type=std_logic lab=gp}
+C {lab_pin.sym} -20 1250 0 0 {name=l79 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 20 1280 0 0 {name=l80 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 20 1250 0 0 {name=l81 sig_type=std_logic lab=vss}
+T {ties the gates to vg in reset} 30 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1250 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1220 0 0 {name=l82 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 280 1250 0 0 {name=l83 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 320 1280 0 0 {name=l84 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 320 1250 0 0 {name=l85 sig_type=std_logic lab=vss}
+T {matched to M16, so their charge is common mode} 330 1290 0 0 0.2 0.2 {}

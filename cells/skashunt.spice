@@ -9,12 +9,12 @@ xseq clk rst_n enable burst_len0 burst_len1 burst_len2 burst_len3 burst_len4
 xbias iref pd vbp_dac vbc bias_gmc bias_ff bias_cmp vdd vss bias
 
 * Matched clock phases for the comparator, the hold latch and the DAC
-xclock clk clk_a clkb_a vdd vss clockgen
+xclock clk pd clk_a clkb_a vdd vss clockgen
 
 * Loop filter
 xint1 inp inn v1p v1n int_reset vss integrator1
 xgmc v1p v1n v2p v2n int_reset pd bias_gmc vdd vss gmc_integrator
-xff v1p v1n sump sumn pd bias_ff vdd vss ff_gm
+xff v1p v1n sump sumn int_reset pd bias_ff vdd vss ff_gm
 
 * Quantizer, hold latch and outer DAC
 xcmp v2p v2n sump sumn clk_a clkb_a mp mn sp sn pd bias_cmp vdd vss comparator
