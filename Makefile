@@ -6,7 +6,7 @@ LEAVES := integrator1 gmc_integrator ff_gm comparator_master comparator_slave \
           clockgen hold_retime dac bias
 CELLS := integrator1 gmc_integrator ff_gm comparator clockgen hold_retime dac bias
 
-.PHONY: all cells sequencer stimulus run test records clean
+.PHONY: all cells sequencer stimulus run test records clean spectrum overload crossings
 
 all: cells sequencer stimulus
 
@@ -66,11 +66,15 @@ build/sequencer/sequencer_cosim.inc: benches/sequencer_cosim.inc build/sequencer
 	sed 's#\$$ROOT#$(CURDIR)#g' $< > $@
 
 # Bench clocks, each from its own fixed seed
-STIMULI := comparator modulator sine powerdown dac
+STIMULI := comparator cmp_offset modulator sine spectrum overload powerdown powerdown_clocked dac
 CLOCK_comparator := --cycles 3 --seed 1
-CLOCK_modulator := --cycles 700 --seed 250
+CLOCK_cmp_offset := --cycles 202 --seed 2
+CLOCK_modulator := --cycles 470 --seed 250
 CLOCK_sine := --cycles 605 --seed 251
+CLOCK_spectrum := --cycles 4200 --seed 255
+CLOCK_overload := --cycles 1100 --seed 256
 CLOCK_powerdown := --cycles 60 --seed 252 --stop-after 204e-9
+CLOCK_powerdown_clocked := --cycles 80 --seed 254
 CLOCK_dac := --cycles 20 --seed 253
 
 stimulus: $(STIMULI:%=build/stimulus/clock_%.inc)
@@ -83,3 +87,36 @@ build/stimulus/clock_%.inc: scripts/clock_pwl.py
 RECORDS := gmc_ac gmc_noise gmc_op ff_op dac_pulse dac_noise sequencer_power
 records: all
 	signoff sim signoff/skashunt.toml $(RECORDS) --corner tt,slow_cold,fast_hot -j 4 --out build/records
+
+# Comparator layout: Magic draws it from the script, then EXTBlock goes over
+# each rppd, since Magic's GDS lacks that layer
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-png
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f build/layout/comparator_magic.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/comparator.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/comparator_magic.gds || { tail -20 build/layout/magic.log; exit 1; }
+	python3 layout/extblock.py build/layout/comparator_magic.gds $@
+
+layout-png: doc/comparator_layout.png
+
+doc/comparator_layout.png: build/layout/comparator.gds scripts/layout_png.py
+	python3 scripts/layout_png.py $< $@
+
+# Runs too long for CI, each recorded in doc/ with the run that made it
+LONG := build/long/skashunt.toml
+
+$(LONG): signoff/skashunt.toml benches/long.toml
+	@mkdir -p build/long
+	cat $^ > $@
+
+spectrum: all $(LONG)
+	signoff sim $(LONG) spectrum --corner tt,slow_cold,fast_hot -j 3 --out build/long/spectrum
+
+overload: all $(LONG)
+	signoff sim $(LONG) overload --corner tt,slow_cold,fast_hot -j 3 --out build/long/overload

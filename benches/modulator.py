@@ -1,8 +1,19 @@
 #!/usr/bin/env python3
-"""Modulator bench: two bursts with power-down between"""
-# Burst one converts +70% of full scale and burst two -70%, with enable low
-# between them. Each burst runs 256 data-valid cycles (burst_len = 3).
+"""Modulator bench: bursts after a long and a short sleep"""
+# Three runs go side by side, each 256 data-valid cycles a burst
+# (burst_len = 3). Two convert +70% and -70% of full scale after a long sleep
+# with the input held, and give the span. The operating point with enable low
+# and the input held is the state after a sleep of any length, so both start
+# from it. The third converts -70% for a short while, sleeps 50 ns while the
+# input reverses and then converts +70%, which must give the mean of the long
+# sleep again.
+#
+# With --gmc-offset the Gm-C integrator's input device on the v1p side gets
+# that threshold shift (ngspice alter of its delvto), so that the loop
+# carries an input offset, and only the two long-sleep runs are made. The
+# product has no switch for it.
 
+import argparse
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,30 +24,53 @@ import transient as tr  # noqa: E402
 from measure.bitstream import triangular_mean  # noqa: E402
 
 LEVEL = 0.7
-ENABLE_ONE = 20e-9
-ENABLE_OFF = 1380e-9
-ENABLE_TWO = 1430e-9
-STOP = 2790e-9
+OFFSET_DEVICE = "xm17"
+ENABLE = 20e-9
+SHORT_BURST = 400e-9
+SHORT_SLEEP = 50e-9
+BURST = 1360e-9
 EDGE = 50e-12
+
+# Runs: name, input sign at the start, enable intervals, time of the reversal
+LONG_PLUS = ("plus_after_sleep", 1, [(ENABLE, ENABLE + BURST)], None)
+LONG_MINUS = ("minus_after_sleep", -1, [(ENABLE, ENABLE + BURST)], None)
+REVERSED = ("plus_after_minus", -1,
+            [(ENABLE, ENABLE + SHORT_BURST),
+             (ENABLE + SHORT_BURST + SHORT_SLEEP, ENABLE + SHORT_BURST + SHORT_SLEEP + BURST)],
+            ENABLE + SHORT_BURST + 5e-9)
 
 
 def pwl(points):
     return "pwl(" + " ".join("%.6e %s" % point for point in points) + ")"
 
 
-def modulator_deck(env):
+def modulator_deck(env, sign, enables, reversal, offset):
     vdd = float(env["SIGNOFF_VDD"])
     deck = tr.preamble(env, "Modulator bursts at " + env["SIGNOFF_CORNER"],
                        ["cells/skashunt.spice", "build/sequencer/sequencer_cosim.inc",
                         "benches/include/fixtures.inc", "build/stimulus/clock_modulator.inc"])
-    swing = LEVEL * tr.FULL_SCALE / 2
-    change = ENABLE_OFF + 5e-9
+
+    # Enable pulses, and the input with its reversal
+    enable = [(0, "0")]
+    for start, stop in enables:
+        enable += [(start, "0"), (start + EDGE, "{vdd}"), (stop, "{vdd}"), (stop + EDGE, "0")]
+    swing = sign * LEVEL * tr.FULL_SCALE / 2
+    inputs = []
+    for side in (1, -1):
+        points = [(0, "{vin_cm%+g}" % (side * swing))]
+        if reversal is not None:
+            points += [(reversal, "{vin_cm%+g}" % (side * swing)),
+                       (reversal + 10e-9, "{vin_cm%+g}" % (-side * swing))]
+        inputs.append(pwl(points))
+    shift = "alter @n.xdut.xgmc.%s.nsg13_lv_pmos[delvto]=%g" % (OFFSET_DEVICE, offset) if offset else ""
+    stop = enables[-1][1] + 10e-9
+
     deck += """
 vdd vdd 0 {vdd}
 xiref iref 0 iref_source
 xclock clk 0 clock_source
 
-* Pins: reset released, two enables, burst_len = 3
+* Pins: reset released, enable pulses, burst_len = 3
 vrst rst_n 0 %s
 ven enable 0 %s
 vlen1 len1 0 {vdd}
@@ -53,18 +87,14 @@ xdut inp inn clk rst_n enable len1 len1 len0 len0 len0 len0 iref dout data_valid
 * Long transient: reltol 1e-3 halves the run time (doc/performance.rst)
 .options reltol=1e-3
 .control
+%s
 tran 200p %.6e
-wrdata modulator.dat v(dout) v(data_valid) i(vdd)
+wrdata modulator.dat v(dout) v(data_valid) i(vdd) v(xdut.v2p)-v(xdut.v2n)
++ v(xdut.v1p)-v(xdut.v1n) v(xdut.xff.gp)-v(xdut.xff.gn)
 .endc
 .end
-""" % (pwl([(0, "0"), (5e-9, "0"), (5e-9 + EDGE, "{vdd}")]),
-       pwl([(0, "0"), (ENABLE_ONE, "0"), (ENABLE_ONE + EDGE, "{vdd}"), (ENABLE_OFF, "{vdd}"),
-            (ENABLE_OFF + EDGE, "0"), (ENABLE_TWO, "0"), (ENABLE_TWO + EDGE, "{vdd}")]),
-       pwl([(0, "{vin_cm+%g}" % swing), (change, "{vin_cm+%g}" % swing),
-            (change + 10e-9, "{vin_cm-%g}" % swing)]),
-       pwl([(0, "{vin_cm-%g}" % swing), (change, "{vin_cm-%g}" % swing),
-            (change + 10e-9, "{vin_cm+%g}" % swing)]),
-       STOP)
+""" % (pwl([(0, "0"), (5e-9, "0"), (5e-9 + EDGE, "{vdd}")]), pwl(enable),
+       inputs[0], inputs[1], shift, stop)
     return deck, vdd
 
 
@@ -79,48 +109,80 @@ def sequencer_power(env):
     return float(found.group(1)) * 1e-6
 
 
-def main():
-    env = tr.environment()
-    folder = env["SIGNOFF_DIR"]
+def convert(env, run, offset):
+    """Run one deck and measure its last burst."""
+    name, sign, enables, reversal = run
+    folder = Path(env["SIGNOFF_DIR"], name)
+    folder.mkdir(exist_ok=True)
     tr.spiceinit(folder)
+    deck, vdd = modulator_deck(env, sign, enables, reversal, offset)
+    tr.run(folder, "modulator", deck, minutes=40)
+    time, (dout, valid, idd, v2, v1, gates) = tr.read_columns(folder / "modulator.dat")
 
-    # Run both bursts, and the sequencer's power run beside them
-    deck, vdd = modulator_deck(env)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        sequencer_run = pool.submit(sequencer_power, env)
-        tr.run(folder, "modulator", deck, minutes=40)
-        sequencer = sequencer_run.result()
-    time, (dout, valid, idd) = tr.read_columns(Path(folder, "modulator.dat"))
-
-    # Wake time of each burst
+    # Wake time of every burst, means and loop state of the last
     wakes = []
-    for start in (ENABLE_ONE, ENABLE_TWO):
+    for start, _ in enables:
         rise = tr.first_rise(time, valid, vdd / 2, after=start)
         if rise is None:
-            raise SystemExit("data_valid never rose after the enable at %.0f ns" % (start * 1e9))
-        wakes.append(rise)
-        print("burst at %.0f ns: data_valid after %.1f ns" % (start * 1e9, (rise - start) * 1e9))
-    t_valid = max(rise - start for rise, start in zip(wakes, (ENABLE_ONE, ENABLE_TWO)))
+            raise SystemExit("%s: data_valid never rose after the enable at %.0f ns"
+                             % (name, start * 1e9))
+        wakes.append(rise - start)
+    rise = enables[-1][0] + wakes[-1]
+    window = (rise, rise + 256 * tr.PERIOD)
+    bits = tr.sample_bits(time, dout, valid, vdd, 256, after=rise)
+    stored = [a - b for a, b in zip(v1, gates)]
+    burst = {
+        "wake": max(wakes),
+        "mean": triangular_mean(bits),
+        "v2_mean": tr.mean_over(time, v2, *window),
+        "v2_peak": max(abs(value) for t, value in zip(time, v2) if window[0] <= t <= window[1]),
+        "stored": tr.mean_over(time, stored, *window),
+        "power": -tr.mean_over(time, idd, *window) * vdd,
+    }
+    print("%s: data_valid after %s ns, mean %+.4f FS, %d ones, v2 mean %+.1f mV, "
+          "peak %.1f mV, Cac holds %+.2f mV"
+          % (name, ", ".join("%.1f" % (wake * 1e9) for wake in wakes), burst["mean"], sum(bits),
+             burst["v2_mean"] * 1e3, burst["v2_peak"] * 1e3, burst["stored"] * 1e3))
+    return burst
 
-    # Triangular-weighted means of the first 256 valid bits
-    means = []
-    for rise in wakes:
-        bits = tr.sample_bits(time, dout, valid, vdd, 256, after=rise)
-        means.append(triangular_mean(bits))
-        print("burst from %.0f ns: mean %+.4f FS, %d ones" % (rise * 1e9, means[-1], sum(bits)))
-    span = (means[0] - means[1]) * 100
 
-    # Power while converting burst one, plus the sequencer's own share
-    window = (wakes[0], wakes[0] + 256 * tr.PERIOD)
-    analog = -tr.mean_over(time, idd, *window) * vdd
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gmc-offset", type=float, default=0.0,
+                        help="threshold shift of one Gm-C input device, in volts")
+    args = parser.parse_args()
+    env = tr.environment()
+    tr.spiceinit(env["SIGNOFF_DIR"])
 
-    print("t_valid_ns = %.2f" % (t_valid * 1e9))
-    print("mean_pos_fs = %.5f" % means[0])
-    print("mean_neg_fs = %.5f" % means[1])
+    # Run the bursts, and the sequencer's power run beside them
+    runs = [LONG_PLUS, LONG_MINUS] if args.gmc_offset else [LONG_PLUS, LONG_MINUS, REVERSED]
+    with ThreadPoolExecutor(max_workers=len(runs) + 1) as pool:
+        sequencer_run = pool.submit(sequencer_power, env)
+        jobs = [pool.submit(convert, env, run, args.gmc_offset) for run in runs]
+        results = [job.result() for job in jobs]
+        sequencer = sequencer_run.result()
+    plus, minus = results[0], results[1]
+
+    # Span after the long sleep, power while converting +70%
+    span = (plus["mean"] - minus["mean"]) * 100
+    analog = plus["power"]
+    print("t_valid_ns = %.2f" % (max(burst["wake"] for burst in results) * 1e9))
+    print("mean_pos_fs = %.5f" % plus["mean"])
+    print("mean_neg_fs = %.5f" % minus["mean"])
     print("span_pct_fs = %.3f" % span)
+    print("v2_mean_pos_mv = %.2f" % (plus["v2_mean"] * 1e3))
+    print("v2_mean_neg_mv = %.2f" % (minus["v2_mean"] * 1e3))
+    print("v2_peak_mv = %.2f" % (max(burst["v2_peak"] for burst in results) * 1e3))
+    print("cac_stored_mv = %.3f" % (max(abs(burst["stored"]) for burst in results) * 1e3))
     print("power_analog_mw = %.4f" % (analog * 1e3))
     print("power_sequencer_mw = %.4f" % (sequencer * 1e3))
     print("power_mw = %.4f" % ((analog + sequencer) * 1e3))
+
+    # +70% right after a burst at -70%, against +70% after the long sleep
+    if len(results) == 3:
+        reversed_plus = results[2]
+        print("v2_mean_reversed_mv = %.2f" % (reversed_plus["v2_mean"] * 1e3))
+        print("sleep_error_pct_fs = %.3f" % (abs(plus["mean"] - reversed_plus["mean"]) * 100))
 
 
 if __name__ == "__main__":

@@ -40,9 +40,9 @@ C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C6 model=cap_cmim w=81.6u l=81.6u m
 C {lab_pin.sym} 300 220 0 0 {name=l15 sig_type=std_logic lab=v1n}
 C {lab_pin.sym} 300 280 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {Ccm 10p} 330 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=M1 l=0.13u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=M1 l=0.13u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 0 {name=l17 sig_type=std_logic lab=v1p}
 C {lab_pin.sym} 580 250 0 0 {name=l18 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 620 280 0 0 {name=l19 sig_type=std_logic lab=v1n}
 C {lab_pin.sym} 620 250 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {reset switch across Cd, 3 ohm so v1 stays under 0.15 mV} 630 290 0 0 0.2 0.2 {}
+T {reset switch across Cd, 1 ohm so v1 stays near 0.05 mV at 70% FS} 630 290 0 0 0.2 0.2 {}

@@ -3,7 +3,7 @@
 import math
 import sys
 
-__all__ = ["read_bits", "triangular_mean", "tone_amplitude", "main"]
+__all__ = ["read_bits", "triangular_mean", "tone_amplitude", "recovery_cycles", "main"]
 
 
 def read_bits(path):
@@ -136,6 +136,38 @@ def tone_amplitude(bits, period):
 
     _, cosine, sine = _solve(normal, right)
     return math.hypot(cosine, sine)
+
+
+def recovery_cycles(bits, step, target, tolerance, window=64):
+    """Cycles after a step until the running mean stays near its new level.
+
+    bits is the stream, step the index of the first sample after the input
+    step, target the new level in full-scale units and tolerance the allowed
+    error in the same units. The running mean is the plain mean of the
+    window samples that end at each index. The result counts from the step
+    to the last sample of the first window after which every window's mean
+    lies within the tolerance. A stream that never settles before its end
+    raises ValueError.
+    """
+    signed = _signed(bits)
+    if not 0 <= step < len(signed):
+        raise ValueError(f"step {step!r} lies outside the stream of {len(signed)} samples")
+    if not tolerance > 0 or window < 1:
+        raise ValueError("the tolerance and the window must be positive")
+    ends = range(step + window - 1, len(signed))
+    if not ends:
+        raise ValueError("the stream ends within one window of the step")
+
+    # Find the last window outside the tolerance
+    settled = None
+    for end in reversed(ends):
+        mean = sum(signed[end - window + 1:end + 1]) / window
+        if abs(mean - target) > tolerance:
+            break
+        settled = end
+    if settled is None:
+        raise ValueError("the running mean is outside the tolerance at the end of the stream")
+    return settled - step + 1
 
 
 def main(argv=None):

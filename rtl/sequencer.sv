@@ -22,6 +22,7 @@ module sequencer #(
     localparam logic [8:0] SETTLE_LOAD = 9'(SETTLE_TICKS - 1);
 
     logic       pin_reset_n;
+    logic       run_clk;
     logic       sync_stage;
     logic       sync_reset_n;
     logic [2:0] prescale;
@@ -37,8 +38,18 @@ module sequencer #(
     // Combine the reset pins
     assign pin_reset_n = rst_n & enable;
 
+    // Stop the clock of every flop while the pins hold the reset
+    // The gate's latch samples the pins while CLK is low, so a rising enable
+    // can at worst give one short first pulse, which the two synchroniser
+    // flops below absorb. In power-down only this latch sees CLK.
+    sg13g2_lgcp_1 run_clock_gate (
+        .CLK (clk),
+        .GATE(pin_reset_n),
+        .GCLK(run_clk)
+    );
+
     // Release the reset through two flops
-    always_ff @(posedge clk or negedge pin_reset_n) begin
+    always_ff @(posedge run_clk or negedge pin_reset_n) begin
         if (!pin_reset_n) begin
             sync_stage <= 1'b0;
             sync_reset_n <= 1'b0;
@@ -49,7 +60,7 @@ module sequencer #(
     end
 
     // Count CLK/8 at full rate
-    always_ff @(posedge clk or negedge sync_reset_n) begin
+    always_ff @(posedge run_clk or negedge sync_reset_n) begin
         if (!sync_reset_n) prescale <= 3'd0;
         else prescale <= prescale + 3'd1;
     end
@@ -60,7 +71,7 @@ module sequencer #(
     assign tick_enable = !pd_q && (prescale == 3'd7);
 
     sg13g2_lgcp_1 counter_clock_gate (
-        .CLK (clk),
+        .CLK (run_clk),
         .GATE(tick_enable),
         .GCLK(count_clk)
     );
@@ -83,7 +94,7 @@ module sequencer #(
     // Step the phase register
     // Power-down after a burst is coded as pd_q high with int_reset_q low, which
     // tells it apart from the state after reset and saves a flop.
-    always_ff @(posedge clk or negedge sync_reset_n) begin
+    always_ff @(posedge run_clk or negedge sync_reset_n) begin
         if (!sync_reset_n) begin
             pd_q <= 1'b1;
             int_reset_q <= 1'b1;

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.bitstream import read_bits, tone_amplitude, triangular_mean
+from measure.bitstream import read_bits, recovery_cycles, tone_amplitude, triangular_mean
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -184,3 +184,44 @@ def test_command_line_prints_named_figures(tmp_path):
         cwd=ROOT, capture_output=True, text=True,
     )
     assert missing.returncode != 0
+
+
+def pattern_stream(level, count, start_phase=0.0):
+    """A first-order delta-sigma stream of a constant level, as -1/+1."""
+    bits, state = [], start_phase
+    for _ in range(count):
+        bit = 1 if state >= 0 else -1
+        state += level - bit
+        bits.append(bit)
+    return bits
+
+
+def test_recovery_counts_from_the_step():
+    print("stream of -1 for 100 samples after the step, then a settled +0.5")
+    before = pattern_stream(1.0, 200)
+    stuck = [-1] * 100
+    after = pattern_stream(0.5, 600)
+    bits = before + stuck + after
+    cycles = recovery_cycles(bits, 200, 0.5, 0.05, window=64)
+    # The first window clear of the stuck run ends 64 samples after it
+    assert 100 + 60 <= cycles <= 100 + 66
+
+
+def test_recovery_of_a_clean_step_is_one_window():
+    bits = pattern_stream(-0.5, 300) + pattern_stream(0.5, 300)
+    assert 60 <= recovery_cycles(bits, 300, 0.5, 0.05, window=64) <= 66
+    assert 28 <= recovery_cycles(bits, 300, 0.5, 0.1, window=32) <= 34
+
+
+def test_recovery_needs_the_right_sign():
+    bits = pattern_stream(-0.5, 300) + pattern_stream(0.5, 300)
+    with pytest.raises(ValueError):
+        recovery_cycles(bits, 300, -0.5, 0.05)
+
+
+@pytest.mark.parametrize("step, tolerance, window", [(-1, 0.05, 64), (600, 0.05, 64),
+                                                       (580, 0.05, 64), (300, 0, 64)])
+def test_recovery_rejects_bad_arguments(step, tolerance, window):
+    bits = pattern_stream(-0.5, 300) + pattern_stream(0.5, 300)
+    with pytest.raises(ValueError):
+        recovery_cycles(bits, step, 0.5, tolerance, window)

@@ -14,7 +14,7 @@ TESTBENCH = r"""
 module testbench;
     logic clk = 1'b0;
     logic rst_n;
-    logic enable = 1'b0;
+    logic enable;
     logic [5:0] burst_len = 6'd0;
     logic run_clock = 1'b1;
     wire pd, int_reset, data_valid;
@@ -25,9 +25,9 @@ module testbench;
     always #2 if (run_clock) clk = ~clk;
     always @(posedge clk) cycle++;
 
-    // Flag any unknown output from reset onwards
+    // Flag any unknown output once the pins have been driven for 1 ns
     always @(pd, int_reset, data_valid, posedge clk)
-        if ($time > 0 && (pd === 1'bx || int_reset === 1'bx || data_valid === 1'bx
+        if ($time >= 2 && (pd === 1'bx || int_reset === 1'bx || data_valid === 1'bx
                           || pd === 1'bz || int_reset === 1'bz || data_valid === 1'bz))
             $display("UNKNOWN at %0t: pd %b int_reset %b data_valid %b", $time, pd, int_reset, data_valid);
 
@@ -56,9 +56,12 @@ module testbench;
         repeat (3) @(posedge clk);
     endtask
 
+    // Drive the pins from unknown after time 0, as at power-on, so that the
+    // flops see the reset edge while their clock is gated off
     initial begin
-        rst_n = 1'b0;
-        #5 rst_n = 1'b1;
+        #1 rst_n = 1'b0;
+        enable = 1'b0;
+        #4 rst_n = 1'b1;
         #10;
         burst(0, 0.5);
         burst(5, 3.5);
