@@ -28,7 +28,7 @@ xdut inp inn clk rst_n enable len1 len1 len1 len0 len0 len0 iref dout data_valid
 .options reltol=1e-3
 .control
 tran 200p 2420n
-wrdata sine.dat v(dout) v(data_valid)
+wrdata sine.dat v(dout) v(data_valid) v(xdut.v2p)-v(xdut.v2n)
 let vdd_level = v(vdd)[0]
 echo "supply_v = $&vdd_level"
 .endc

@@ -19,7 +19,7 @@ def main():
     if not folder:
         raise SystemExit("SIGNOFF_DIR is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    time, (dout, valid) = tr.read_columns(Path(folder, "sine.dat"))
+    time, (dout, valid, v2) = tr.read_columns(Path(folder, "sine.dat"))
 
     # Read the first 512 valid bits and fit the tone
     rise = tr.first_rise(time, valid, vdd / 2)
@@ -28,10 +28,13 @@ def main():
     bits = tr.sample_bits(time, dout, valid, vdd, RECORD, after=rise)
     amplitude = tone_amplitude(bits, PERIOD_CYCLES)
     error = (amplitude - INPUT_FS) * 100
+    end = rise + RECORD * tr.PERIOD
+    v2_peak = max(abs(value) for t, value in zip(time, v2) if rise <= t <= end)
     print("sine: data_valid at %.1f ns, %d bits" % (rise * 1e9, len(bits)))
     print("amplitude_fs = %.5f" % amplitude)
     print("amplitude_signed_error_pct_fs = %.3f" % error)
     print("amplitude_error_pct_fs = %.3f" % abs(error))
+    print("v2_peak_mv = %.2f" % (v2_peak * 1e3))
 
 
 if __name__ == "__main__":

@@ -15,10 +15,12 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 0 0 0 {name=XA1 VDD=vdd VSS=vss prefix=s
 C {lab_pin.sym} -60 -20 0 0 {name=l1 sig_type=std_logic lab=clk_in}
 C {lab_pin.sym} -60 20 0 0 {name=l1b sig_type=std_logic lab=pd}
 C {lab_pin.sym} 60 0 0 0 {name=l2 sig_type=std_logic lab=a1}
-T {stops both phases in pd, clk high} -60 45 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 300 0 0 0 {name=XA2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 260 0 0 0 {name=l3 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 340 0 0 0 {name=l4 sig_type=std_logic lab=a2}
+T {stops both phases in pd, clk low} -60 45 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 300 0 0 0 {name=XA2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 240 -20 0 0 {name=l3 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 240 20 0 0 {name=l3b sig_type=std_logic lab=pd}
+C {lab_pin.sym} 360 0 0 0 {name=l4 sig_type=std_logic lab=a2}
+T {second NOR puts its slow rise on the other edge, so the high time stays} 240 45 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 0 0 0 {name=XA3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 560 0 0 0 {name=l5 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 640 0 0 0 {name=l6 sig_type=std_logic lab=a3}
@@ -31,9 +33,10 @@ C {lab_pin.sym} 1140 -20 0 0 {name=l9 sig_type=std_logic lab=clk_in}
 C {lab_pin.sym} 1140 20 0 0 {name=l9b sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1260 0 0 0 {name=l10 sig_type=std_logic lab=b1}
 T {same cell and pin as XA1, so both phases see one delay} 1140 45 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 1500 0 0 0 {name=XB2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1460 0 0 0 {name=l11 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 1540 0 0 0 {name=l12 sig_type=std_logic lab=b2}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1500 0 0 0 {name=XB2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1440 -20 0 0 {name=l11 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 1440 20 0 0 {name=l11b sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1560 0 0 0 {name=l12 sig_type=std_logic lab=b2}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 1800 0 0 0 {name=XB3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1760 0 0 0 {name=l13 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1840 0 0 0 {name=l14 sig_type=std_logic lab=clkb}
