@@ -8,7 +8,7 @@ CELLS := integrator1 gmc_integrator ff_gm comparator clockgen hold_retime dac bi
 
 .PHONY: all cells sequencer stimulus run test records clean spectrum overload crossings
 
-all: cells sequencer stimulus
+all: cells sequencer stimulus layout
 
 cells: $(CELLS:%=build/cells/%.spice)
 
@@ -120,3 +120,15 @@ spectrum: all $(LONG)
 
 overload: all $(LONG)
 	signoff sim $(LONG) overload --corner tt,slow_cold,fast_hot -j 3 --out build/long/overload
+
+# Each block's shortest bench at the range crossings, and the whole modulator
+# at the two crossings where the span has least margin
+CROSSINGS := ss_cold_lo_bcs,ff_hot_lo_bcs,ff_hot_lo_wcs,ss_hot_lo_wcs,ff_cold_hi_wcs,ss_cold_hi_bcs
+CROSSING_BENCHES := comparator cmp_range cmp_offset gmc_loop startup gmc_ac gmc_op gmc_noise ff_op \
+                    dac_pulse dac_noise powerdown_clocked
+CROSSING_MODULATOR := ss_hot_lo_wcs,ss_cold_lo_bcs
+
+crossings: all
+	python3 scripts/crossings_config.py build/crossings
+	signoff sim build/crossings/skashunt.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 --out build/crossings/blocks
+	signoff sim build/crossings/skashunt.toml modulator --corner $(CROSSING_MODULATOR) -j 2 --out build/crossings/modulator

@@ -116,7 +116,7 @@ def convert(env, run, offset):
     folder.mkdir(exist_ok=True)
     tr.spiceinit(folder)
     deck, vdd = modulator_deck(env, sign, enables, reversal, offset)
-    tr.run(folder, "modulator", deck, minutes=40)
+    tr.run(folder, "modulator", deck, minutes=70)
     time, (dout, valid, idd, v2, v1, gates) = tr.read_columns(folder / "modulator.dat")
 
     # Wake time of every burst, means and loop state of the last

@@ -185,19 +185,3 @@ C {lab_pin.sym} -20 1400 0 0 {name=l106 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 1430 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1400 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {I4 0.76 uA: trip points near 8 mV at v2} 60 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1400 0 0 {name=CMP model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 420 1370 0 0 {name=l109 sig_type=std_logic lab=mp}
-C {lab_pin.sym} 420 1430 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {wire} 480 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1400 0 0 {name=CMN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 840 1370 0 0 {name=l111 sig_type=std_logic lab=mn}
-C {lab_pin.sym} 840 1430 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {wire} 900 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1400 0 0 {name=CSP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 1370 0 0 {name=l113 sig_type=std_logic lab=sump}
-C {lab_pin.sym} 1260 1430 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {wire to ff_gm} 1320 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=CSN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 0 {name=l115 sig_type=std_logic lab=sumn}
-C {lab_pin.sym} 0 1630 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {wire to ff_gm} 60 1530 0 0 0.2 0.2 {}

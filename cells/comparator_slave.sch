@@ -64,11 +64,3 @@ C {lab_pin.sym} -20 400 0 0 {name=l30 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 430 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {80 uA: low level near 0.3 V} 60 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 400 0 0 {name=CSP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 420 370 0 0 {name=l33 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 420 430 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {wire to hold latch and ELD} 480 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 400 0 0 {name=CSN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 840 370 0 0 {name=l35 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 840 430 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {wire to hold latch and ELD} 900 330 0 0 0.2 0.2 {}

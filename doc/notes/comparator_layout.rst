@@ -1,0 +1,169 @@
+Comparator layout notes
+=======================
+
+Figures in these notes come from ``signoff`` runs of the ``comparator`` bench
+in ``signoff/comparator.toml`` on the netlist that signoff extracts from the
+layout (capacitance only), unless a note says otherwise.
+
+The comparator (master, slave and ELD pair) is drawn by
+``layout/comparator.tcl`` in Magic with the kit's own device generators.
+``make layout`` runs the script and writes ``build/layout/comparator.gds``,
+and ``make layout-png`` redraws ``doc/comparator_layout.png``. Every device
+size is in the table at the top of the script, so you change a size there and
+rebuild. Magic writes rppd without EXTBlock (111/0), so ``layout/extblock.py``
+copies each resistor's pSD onto that layer before the GDS is used.
+
+Floorplan
+---------
+The cell is 35.8 um wide and 67.3 um tall (2408 um2). Devices stand in rows
+that are mirrored about x = 0, and the channels between the rows carry the
+nets. Metal1 stays in the devices and the rails, Metal2 runs vertically from a
+pin to its channel, Metal3 runs along each channel and Metal4 carries a net
+from one channel to another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, bottom to top
+     - Devices
+   * - Resistor bank
+     - RSP, RLP, RLN, RSN and RCB as three segments (25.66, 25.68 and
+       25.66 um), all along x
+   * - Slave tails
+     - MST, MSLS (16 fingers), MSLT, over the lower vss rail
+   * - Slave preamp and latch
+     - MS2, MSL1 | MSL2, MS1
+   * - Master cascodes, ELD pair and latch
+     - MCP, ME1, ML1 | ML2, ME2, MCN, and MCB
+   * - Master tails
+     - MET, MES, MLS (15 fingers), MLT, under the middle vss rail
+   * - Master sinks and bias
+     - MN1, MB, MSP | MSN, MBOFF, MIN
+   * - v2 pair
+     - dummy, A | B, B | A, dummy
+   * - Degeneration
+     - RDEG, along x under the channel of sa and sb
+   * - PMOS tails and bias
+     - MIP, MP1, MTA | MTB, MP2, MPOFF, under the vdd rail
+
+The v2 pair is a common-centroid A B B A row with a dummy at each end, A being
+MIA and B being MIB, one 2 um finger each. Each unit sits in its own n-well,
+tied to its source as the schematic's body is, so the three wells are 1.92 um
+apart (NW.b1 asks for 1.8 um). Each dummy has its gate, drain and source on
+sa, and LVS drops it.
+
+The loads sit in the bank under the lower vss rail, nearest the core, and
+Metal4 risers take mp, mn, sp and sn up to their tracks. A vdd riser runs
+between the mp and sp risers, and another between mn and sn.
+
+The ports are labelled on their tracks in the top cell (Metal3, and Metal1
+for vdd and vss), not at the cell edge, since the top level is SPICE.
+
+Symmetry of the critical nets
+-----------------------------
+The master latch turns a few aF of unbalanced coupling from a switching net
+into millivolts of offset at v2. One run put 0.22 fF from clkb on mn alone and
+moved the trip points by 12 mV. The script therefore keeps every coupling
+onto mp, mn, sump and sumn balanced:
+
+- Each differential pair of tracks (sp and sn, mn and mp, sump and sumn) has a
+  vss track on each side, so that no pair couples into the next.
+- clkb rises on the axis, where it crosses mp and mn, and sp and sn, alike.
+- The switching tracks et, lt, lx and clkb that cross the sump and sumn risers
+  reach as far on both sides of the axis.
+- mn lies under mp in their channel, so that the stubs of the slave's gates and
+  of the ELD gates run beside each other for the same length on both sides.
+- The A B B A row taps sump, sumn, v2p, v2n, sa and sb at different places,
+  so each track of those pairs also covers the mirror of its partner.
+
+The extracted couplings between the two stages are then 0.36 fF (mp to sp) and
+0.41 fF (mn to sn), 0.45 fF (mp to sn) and 0.42 fF (mn to sp). mp and mn
+carry 10.3 and 10.2 fF of wiring, against the 2 fF that the schematic
+estimated.
+
+Results
+-------
+The extracted rows come from ``signoff run signoff/comparator.toml``. The
+schematic rows come from ``signoff sim`` of the same bench with
+``--schematic`` and the same bias generator, clock generator and feed-forward
+stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Regeneration, extracted (limit 1.5 ns)
+     - 0.813 ns
+     - 0.947 ns
+     - 0.919 ns
+   * - Regeneration, schematic
+     - 0.503 ns
+     - 0.595 ns
+     - 0.568 ns
+   * - Trip points at v2, extracted
+     - +13.7, -14.3 mV
+     - +11.1, -10.6 mV
+     - +14.6, -15.6 mV
+   * - Trip points at v2, schematic
+     - +/-11.7 mV
+     - +/-9.1 mV
+     - +/-12.6 mV
+
+The extracted trip points lie about 20% further out than the schematic's, so
+the drawn comparator has a stronger effective ELD weight than the schematic.
+DRC finds no violation in the kit's KLayout deck. Wiring capacitance is
+204.3 fF. LVS matches 38 devices and 14 ports once the schematic has no wire
+loads (see the last note).
+
+Labels on the wrong metal
+-------------------------
+The first GDS shorted sumn, mn, sn and clk to vss. The script labelled the
+ports before it drew the tracks, so at the right edge Magic attached each
+label to the vss riser (Metal4), the only metal under it. The ports are now
+labelled after every track is drawn.
+
+Source on the wrong column
+--------------------------
+LVS found pb on vss, because MN1's drain column had been run down to the rail
+as a source. The column lists were corrected.
+
+DRC of the first GDS
+--------------------
+Four rules failed: Metal1 area (M1.d) on the drain column of MIN, which is
+only 0.3 um wide, Metal2 and Metal3 area (M2.d, M3.d) on the via stacks that
+tie the rails to Metal4, and the wide-metal spacing M1.e between the lower
+rail and the source bus of MSLT. Narrow drain columns now get 0.3 um more
+Metal1 away from the gate, the stacks have 0.4 um pads, and the rail was
+thinned to 0.75 um.
+
+Trip points moved out and apart
+-------------------------------
+The first layout put the trip points at +23.7 and -18.5 mV at tt, with
+regeneration at 0.80 ns. The mp and sp
+risers ran side by side, as did mn and sn, and coupled 2.1 and 2.3 fF, which
+acts as more ELD current, and the unequal neighbours of the tracks gave the
+offset. vss shields between the pairs and a vdd riser between the risers of
+each stage fixed the spread (+0.9 and -24.1 mV then), and the balancing
+measures above fixed the offset.
+
+Equal riser lengths made the offset worse
+-----------------------------------------
+The bank puts the load heads at four heights, so the risers of mp and mn
+start at different places. Running each pair of risers over the same span
+made mn's riser cross the head of sn, and the tt offset went from -0.3 mV to
+-2.5 mV (same fixtures in both runs). The risers start at their own heads
+again.
+
+Open: the schematic's wire loads
+--------------------------------
+LVS refuses the comparator's schematic while it holds the estimated wire
+loads (cparasitic), because no layout can draw an ideal element. They are
+CMP, CMN, CSP and CSN in ``cells/comparator_master.sch`` and CSP and CSN in
+``cells/comparator_slave.sch``, and they must come out now that the block is
+drawn. Until then ``signoff run signoff/comparator.toml`` fails ``lvs``, and
+``faults`` as well, because the planted layout fault needs an LVS that passes
+without it. Against a copy of the netlist without those six lines, LVS
+matches and catches the planted fault (``tests/faults/eld_drains_crossed.patch``).
