@@ -32,7 +32,7 @@ run: all
 	signoff sim signoff/skashunt.toml modulator --corner tt
 
 test:
-	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --quiet pytest
+	python3 -c 'import pytest, numpy' 2>/dev/null || python3 -m pip install --quiet pytest numpy
 	python3 -m pytest -q tests
 
 clean:

@@ -28,8 +28,11 @@ Vv1p v1p 0 {vin_cm+0.05}
 Vv1n v1n 0 {vin_cm+0.05}
 Hsense isense 0 Vv1n 1
 
-* a 1 Tohm shunt on every node lets the operating point converge at slow_cold
+* A 1 Tohm shunt on every node and a start near the biased state let the
+* operating point converge at -40 C, where gmin and source stepping both fail.
 .options itl1=1000 gminsteps=50 rshunt=1e12
+.nodeset v(vbp)={vdd-0.66} v(iref)={vdd-0.66} v(xbias.ref_s)={vdd-0.15}
+.nodeset v(xdac.deg)={vdd-0.15} v(xdac.src)={vdd-0.5} v(xdac.top)={vdd-0.56}
 
 .control
 op

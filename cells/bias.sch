@@ -78,10 +78,10 @@ C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CKICK model=cap_cmim w=6.5u l=6.5u
 C {lab_pin.sym} 1200 270 0 0 {name=l41 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1200 330 0 0 {name=l42 sig_type=std_logic lab=iref}
 T {cancels the kick that the mirror gates give iref at wake-up} 1240 345 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1500 300 0 0 {name=XVBC VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 1500 300 0 0 {name=XVBC VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1460 300 0 0 {name=l43 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1540 300 0 0 {name=l44 sig_type=std_logic lab=vbc}
-T {vbc low while active, at vdd in power-down} 1540 345 0 0 0.2 0.2 {}
+T {vbc low while active, at vdd in power-down. An inv_4, because vbc also carries the 7 uA of the DAC level regulator back to vss.} 1540 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=RF1 w=0.5u l=1070u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 270 0 0 {name=l45 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1800 330 0 0 {name=l46 sig_type=std_logic lab=f1}

@@ -36,23 +36,25 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MCLK l=0.2u w=32u ng=4 m=1 model=
 C {lab_pin.sym} 920 30 0 0 {name=l11 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 880 0 0 0 {name=l12 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=top}
-C {lab_pin.sym} 920 0 0 0 {name=l14 sig_type=std_logic lab=top}
-T {matched clock pair in their own well} 940 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 0 0 0 {name=l14 sig_type=std_logic lab=vdd}
+T {matched clock pair, bodies at vdd: the body effect keeps them saturated with v1 at 0.25 V at ff, 125 C, 1.08 V} 940 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MDMP l=0.2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1180 0 0 0 {name=l16 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1220 0 0 0 {name=l18 sig_type=std_logic lab=top}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RDMP w=2u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l19 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 1500 30 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {dump level near the mid v1 common mode} 1540 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 0 0 0 {name=l18 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MDR l=0.2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l19 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 1480 0 0 0 {name=l19b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 30 0 0 {name=l20 sig_type=std_logic lab=dlev}
+C {lab_pin.sym} 1520 0 0 0 {name=l20b sig_type=std_logic lab=vss}
+T {replica of a data switch, so the dump path looks like the data path} 1540 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MDP l=0.2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l21 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1820 30 0 0 {name=l23 sig_type=std_logic lab=v1n}
 C {lab_pin.sym} 1820 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {decision +1 into v1n, small to limit channel charge} 1840 45 0 0 0.2 0.2 {}
+T {decision +1 into v1n. The data pair returns to zero in every cycle, so its channel charge comes back within the same pulse.} 1840 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MDN l=0.2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l25 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 2080 0 0 0 {name=l26 sig_type=std_logic lab=dn}
@@ -77,3 +79,62 @@ C {lab_pin.sym} 600 330 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 300 0 0 {name=CWSTEER model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 900 270 0 0 {name=l39 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 900 330 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {Dump level} -400 500 0 0 0.3 0.3 {}
+T {The dump node must sit at the v1 common mode: a fixed dump level moved the pulse charge by 1.4% over the input common-mode range.} -400 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CE model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 670 0 0 {name=l41 sig_type=std_logic lab=dlev}
+C {lab_pin.sym} 0 730 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {4 pF, holds the level to 15 mV through the dump phase} 40 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 700 0 0 {name=RT w=0.5u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 670 0 0 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 730 0 0 {name=l44 sig_type=std_logic lab=tsrc}
+T {7 uA tail from vdd. A mirror from vbp would add gate leakage to its 2.2 Mohm filter.} 340 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 700 0 0 {name=MTS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 730 0 0 {name=l45 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 580 700 0 0 {name=l46 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 620 670 0 0 {name=l47 sig_type=std_logic lab=tsrc}
+C {lab_pin.sym} 620 700 0 0 {name=l48 sig_type=std_logic lab=vdd}
+T {cut in power-down} 640 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 700 0 0 {name=MP1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 730 0 0 {name=l49 sig_type=std_logic lab=g}
+C {lab_pin.sym} 880 700 0 0 {name=l50 sig_type=std_logic lab=v1p}
+C {lab_pin.sym} 920 670 0 0 {name=l51 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 920 700 0 0 {name=l52 sig_type=std_logic lab=tl}
+T {senses the v1 common mode, half each} 940 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 700 0 0 {name=MP2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 730 0 0 {name=l53 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1180 700 0 0 {name=l54 sig_type=std_logic lab=v1n}
+C {lab_pin.sym} 1220 670 0 0 {name=l55 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 1220 700 0 0 {name=l56 sig_type=std_logic lab=tl}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 700 0 0 {name=MP3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 730 0 0 {name=l57 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1480 700 0 0 {name=l58 sig_type=std_logic lab=dlev}
+C {lab_pin.sym} 1520 670 0 0 {name=l59 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 1520 700 0 0 {name=l60 sig_type=std_logic lab=tl}
+T {senses the dump level, split like MP1 and MP2} 1540 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=MP4 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 730 0 0 {name=l61 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1780 700 0 0 {name=l62 sig_type=std_logic lab=dlev}
+C {lab_pin.sym} 1820 670 0 0 {name=l63 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 1820 700 0 0 {name=l64 sig_type=std_logic lab=tl}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=MNB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 670 0 0 {name=l65 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2080 700 0 0 {name=l66 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2120 730 0 0 {name=l67 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 2120 700 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {mirror load returns to vbc, so the vss pin carries the DAC current only, which dac_pulse reads as Idac} 2140 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=MNA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 670 0 0 {name=l69 sig_type=std_logic lab=g}
+C {lab_pin.sym} 2380 700 0 0 {name=l70 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2420 730 0 0 {name=l71 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 2420 700 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=ME l=0.3u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l73 sig_type=std_logic lab=dlev}
+C {lab_pin.sym} -20 1000 0 0 {name=l74 sig_type=std_logic lab=g}
+C {lab_pin.sym} 20 1030 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1000 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {sinks the mean dump current, up to 70 uA at 50 mV} 40 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CC model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 970 0 0 {name=l77 sig_type=std_logic lab=g}
+C {lab_pin.sym} 300 1030 0 0 {name=l78 sig_type=std_logic lab=dlev}
+T {1 pF Miller compensation, settles the level within 150 ns of wake-up} 340 1045 0 0 0.2 0.2 {}

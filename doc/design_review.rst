@@ -152,3 +152,156 @@ testbench, reset test and flow.
      - ``modulator`` prints ``power_sequencer_mw`` apart: 0.076 mW of
        0.931 mW at tt.
      - done
+
+Second review of the plan
+=========================
+
+A second reading of the plan found four more cases. They are entered here
+in this project's own words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 26 30 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+     - status
+   * - S1
+     - Mismatch of ff_gm and the comparator, referred to v2 through the
+       feed-forward weight, can take v2 beyond the master pair's linear
+       range, and no bench applies it.
+     - major
+     - None yet. The offset is measured and is too large (see the result).
+       A master pair of twice the transconductance with C2 doubled, which
+       halves every term that reaches v2 as a current, is the planned fix.
+     - ``cmp_offset``: 30 mismatch samples of the comparator with ff_gm on
+       its summing nodes, offset referred to v2 from a v2 ramp through both
+       trip points, row ``cmp_offset_v2`` (±12 mV at 3 sigma, the v2
+       budget's share). @S1_RESULT@
+     - open, listed in signoff/pending
+   * - S2
+     - Cac does not block a Gm-C offset within a burst, so a 4 mV offset
+       appears at the feed-forward input and asks about 30 mV of v2.
+     - major
+     - The v2 budget in the loop design counts it.
+     - ``modulator_offset``: the modulator bench with 4 mV of threshold
+       shift on one Gm-C input device (ngspice alter of its delvto), at
+       slow_cold where the feed-forward weight is largest, rows
+       ``span_gmc_offset`` and ``v2_peak_gmc_offset``. @S2_RESULT@
+     - @S2_STATUS@
+   * - S3
+     - After a long sleep the ff_gm gates sit far from their bias and
+       recover with Cac's 3.6 us, so a burst after a sleep differs from one
+       after a short pause.
+     - major
+     - int_reset is high through power-down. While it is high the gates are
+       tied to their bias node, which a divider of vdd drives from a low
+       impedance while pd is low (doc/notes/modulator.rst).
+     - ``modulator``: +70% FS after a long sleep with the input held
+       against +70% right after a -70% burst and 50 ns of sleep, row
+       ``sleep_error``. @S3_RESULT@
+     - done
+   * - S4
+     - With the clock running between bursts, the clock generator and the
+       sequencer's full-rate flops draw far more than microamps.
+     - major
+     - clockgen is gated by pd in both phases. The sequencer's flops run
+       from a clock that the pins gate. The README's pin table says that the
+       clock may run or stop while enable is low.
+     - ``powerdown_clocked``: the clock runs at 250 MHz while enable is low,
+       row ``powerdown_clocked_current`` (10 uA at tt), printed at every
+       corner. @S4_RESULT@
+     - done
+
+Review of the first cut
+=======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 26 30 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+     - status
+   * - R1
+     - The reset switch left v1 at 2.4 mV at +70% FS, which Cac stored, so
+       v2's mean sat near 29 mV against 14 mV for the ideal loop.
+     - major
+     - Reset switch 4 um to 240 um. Both ff_gm gates are tied to one bias
+       node in reset, so Cac stores only what is left on v1.
+     - ``modulator``, row ``cac_stored`` (0.3 mV). @R1_RESULT@
+     - @R1_STATUS@
+   * - R2
+     - The ff_gm gates fall to 0 V in power-down and are 177 mV below their
+       bias 1.3 us after release.
+     - major
+     - As S3.
+     - As S3.
+     - done
+   * - R3
+     - The DAC's charge per pulse depends on the previous decision.
+     - major
+     - @R3_FIX@
+     - @R3_RESULT@
+     - @R3_STATUS@
+   * - R4
+     - The DAC's charge moves with the input common mode at 1.08 V and
+       125 C, and the span keeps only 0.3 to 0.4% FS of margin at two
+       crossings.
+     - major
+     - @R4_FIX@
+     - @R4_RESULT@
+     - @R4_STATUS@
+   * - R5
+     - A 4096-cycle tone gives 62.5 to 65.7 dB SNDR, set by HD2 and HD3.
+     - major
+     - HD2 is the DAC's memory (R3). ``make spectrum`` runs the long tone.
+     - @R5_RESULT@
+     - @R5_STATUS@
+   * - R6
+     - Front-end noise is 19.1 to 20.4 nV/rtHz at the hot, low-supply
+       crossings against 15.
+     - major
+     - @R6_FIX@
+     - @R6_RESULT@
+     - @R6_STATUS@
+   * - R7
+     - The Gm-C integrator at 125 C and 1.08 V has its pole at 374 to
+       590 kHz and its unity-gain frequency 30% low.
+     - major
+     - @R7_FIX@
+     - @R7_RESULT@
+     - @R7_STATUS@
+   * - R8
+     - CMFB phase margin 44.8 degrees at ff, -40 C, 1.32 V, wcs.
+     - major
+     - @R8_FIX@
+     - @R8_RESULT@
+     - @R8_STATUS@
+   * - R9
+     - The ELD weight is a fixed current over gm_m and does not track the
+       feed-forward and v2 weights.
+     - major
+     - None yet. The tolerance is stated in the loop design (±30% on A/e
+       and B/e) and the weights are measured.
+     - ``loop_weights``: A and B over their design values from block
+       simulations at each corner and crossing. @R9_RESULT@
+     - open, listed in signoff/pending
+   * - R10
+     - ``dac_noise`` finds no operating point at ss, -40 C, bcs.
+     - minor
+     - @R10_FIX@
+     - @R10_RESULT@
+     - @R10_STATUS@
+   * - R11
+     - After +110% FS a step to +50% needs about 170 cycles to settle.
+     - minor
+     - ``make overload`` records it.
+     - @R11_RESULT@
+     - @R11_STATUS@

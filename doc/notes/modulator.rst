@@ -49,3 +49,50 @@ where it holds at the operating point. The span is now 140.18, 141.68 and
 140.49% FS at tt, slow_cold and fast_hot (``modulator`` in CI). On the chip
 the gate line settles during the power-on time, which is a datasheet
 condition.
+
+Clock gating lengthened every DAC pulse
+---------------------------------------
+clockgen was first gated by replacing each phase's input inverter with a
+NOR2 fed by pd. The NOR's rise is slower than its fall, so every CLK fall
+came late against its rise and the RZ pulse grew by 3% (``dac_pulse`` at
+tt +2.98%, against -0.13% before). The ``modulator`` bench gave a span of
+135.96% FS at tt. A second NOR2 in each phase, also fed by pd, puts its slow
+rise on the other edge. ``dac_pulse`` then gave +0.37%, +0.56% and +0.43% at
+tt, slow_cold and fast_hot (schematic). Other pairings of kit sizes gave
+-2.1% to +0.9% at tt.
+
+Feed-forward gates left at 0 V by power-down
+--------------------------------------------
+The ff_gm gates follow their 0.3 V bias through 590 kohm and Cac, so after
+power-down they needed microseconds to return (design review R2). The gates
+are now tied to the bias node by two matched switches while int_reset is
+high, and that node is driven from a divider of vdd (7.3 k over 2.8 k of rppd,
+0.275 vdd, close to the 2.5 uA into 120 k that biases it in a burst) only
+while int_reset is high and pd low. A first try mirrored 120 uA from the
+stage's own vbp into a small rppd, but vbp itself settles for about 100 ns,
+and its resistor was left on the bias node after reset, which pulled the bias
+to 9 mV. With the divider, the gates were within 18, 20 and 12 mV of their
+final bias 160 ns after pd fell at tt, slow_cold and fast_hot (a trial deck
+of ff_gm with the bias block, schematic), and the remaining error is common
+mode, which the pair rejects.
+
+Stored offset in the coupling capacitors
+----------------------------------------
+The reset switch across Cd left v1 at 2.4 mV with +70% FS at the input, and
+Cac stored it (design review R1). The switch was widened from 4 um to 80 um,
+which left 0.17 and -0.24 mV stored at +70% and -70% FS and v2's mean at
+17.5 mV against 14.6 mV for the ideal loop (``modulator`` at tt, schematic).
+It is now 240 um wide, about 1 ohm.
+
+Clocked power-down bench stopped at the clk pin
+-----------------------------------------------
+With the clock running while pd rose, ngspice stopped with "timestep too
+small" at the clk node. The chip's clock wire, 20 fF on the pin, is now part
+of ``powerdown_clocked`` and the run completes.
+
+Modulator runs past their time-out under load
+---------------------------------------------
+With the range-crossing and long-tone runs of the design work sharing the
+machine at about twice its cores, one run of the ``modulator`` bench took
+more than 40 minutes and hit its own time-out. The time-out is now 70
+minutes a run and the bench's 80.

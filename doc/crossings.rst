@@ -1,0 +1,50 @@
+Range crossings
+===============
+
+The locked corners pair slow devices with cold and low supply and fast
+devices with hot and high supply. The crossings below mix them, and each
+block's shortest bench was run once at each of them, outside CI. You repeat
+the whole set with ``make crossings``, which writes a configuration with
+these corners into ``build/crossings/`` (``scripts/crossings_config.py``)
+and runs every block bench there, and the modulator at the two crossings
+where its span had least margin.
+
+================  =======  ======  =====  =========  ======
+crossing          process  vdd     temp   passives   vin_cm
+================  =======  ======  =====  =========  ======
+ss_cold_lo_bcs    ss       1.08 V  -40 C  bcs        0.2 V
+ff_hot_lo_bcs     ff       1.08 V  125 C  bcs        0 V
+ff_hot_lo_wcs     ff       1.08 V  125 C  wcs        0.2 V
+ss_hot_lo_wcs     ss       1.08 V  125 C  wcs        0.2 V
+ff_cold_hi_wcs    ff       1.32 V  -40 C  wcs        0 V
+ss_cold_hi_bcs    ss       1.32 V  -40 C  bcs        0 V
+================  =======  ======  =====  =========  ======
+
+Comparator and feed-forward stage
+---------------------------------
+
+Run with ``signoff sim build/crossings/skashunt.toml comparator cmp_range
+ff_op`` at the six crossings, the comparator extracted from its layout, the
+other blocks schematic.
+
+================  ==============  ==============  ========  ===========  ======
+crossing          trip points     regeneration    linear    Gff          Cac
+                  (mV)            (ns)            range     (mS)         corner
+================  ==============  ==============  ========  ===========  ======
+ss_cold_lo_bcs    +11.5 / -12.7   0.91            90 mV     0.51         54 kHz
+ff_hot_lo_bcs     +13.7 / -15.3   1.24            110 mV    0.36         78 kHz
+ff_hot_lo_wcs     +9.7 / -10.3    1.29            110 mV    0.32         39 kHz
+ss_hot_lo_wcs     not found       none            100 mV    0.30         39 kHz
+ff_cold_hi_wcs    +14.8 / -15.9   0.64            105 mV    0.52         27 kHz
+ss_cold_hi_bcs    +11.7 / -13.2   0.66            100 mV    0.56         53 kHz
+================  ==============  ==============  ========  ===========  ======
+
+At ss, 125 C and 1.08 V with wcs passives the master latch never reached
+0.6 V of differential output within the bench's window after the clock edge
+for 1 mV of overdrive, so the comparator misses its regeneration row there.
+The hot, low-supply crossings are also the slowest elsewhere (1.24 and
+1.29 ns against 1.5 ns). This case is listed in signoff/pending.
+
+The feed-forward transconductance spans 0.30 to 0.56 mS, because the ff_gm
+pair works in weak inversion with light degeneration, so its gm follows
+1/T. This is the spread behind design review R9.

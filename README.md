@@ -52,11 +52,35 @@ these benches): 15.7 nV/rtHz (tt) and 17.9 nV/rtHz (fast_hot) at the shunt at
 and 5.6 nV/rtHz for the DAC with its bias and R_ref (`dac_noise`), against
 15 nV/rtHz in all.
 
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | analog in | shunt through 100 ohm per side, common mode 0 to 0.2 V, ±100 mV differential full scale |
+| iref | analog | 0.6 V over a 300 kohm rppd (2 uA) drawn out of the pin by the chip, on in power-down too |
+| clk | in | 250 MHz, 50% duty, 50 ps edges |
+| rst_n | in | asynchronous reset, active low |
+| enable | in | a rising edge starts a burst, a low level puts the IP to sleep at once |
+| burst_len[5:0] | in | burst of 64 (burst_len + 1) data-valid cycles, stable from enable until 8 clocks after data_valid rises |
+| dout | out | bitstream, changes after CLK rise |
+| data_valid | out | high while dout is valid |
+
+The chip puts the IP to sleep by lowering `enable`. The sleep starts at once,
+with or without a clock: the pins gate `pd` and `data_valid` directly. While
+`enable` is low the clock may keep running or stop. The clock generator and
+every flop of the sequencer are gated, so the supply current is the same
+few microamps either way (`powerdown` with the clock stopped,
+`powerdown_clocked` with it running). A burst ends in power-down on its own,
+and `enable` must fall before the next rising edge can start another. After
+the chip's reference current starts, allow a few milliseconds before the
+first burst, because the DAC's gate line is filtered at about 2 kHz.
+
 ## Using it
 
-You need the tools of the `chip` machine: xschem, ngspice 45 with XSPICE and
-Icarus Verilog's ivlng library, Icarus Verilog, Yosys with `read_slang`,
-Python 3, and the IHP SG13G2 kit under `$PDK_ROOT`. The project's sign-off
+You need the tools of the `chip` machine: xschem, Magic, ngspice 45 with
+XSPICE and Icarus Verilog's ivlng library, Icarus Verilog, Yosys with
+`read_slang`, Python 3 with NumPy, and the IHP SG13G2 kit under `$PDK_ROOT`. The project's sign-off
 tool is `signoff`; it is installed on the machine and is not part of this
 repository. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in
@@ -80,6 +104,7 @@ with `bash .ci/run`.
 | folder | contents |
 |---|---|
 | `cells/` | xschem leaf cells, the comparator and the top level `skashunt` in SPICE |
+| `layout/` | the comparator's Magic script |
 | `rtl/` | the sequencer in SystemVerilog |
 | `benches/` | ngspice decks and the command benches in Python |
 | `measure/` | bitstream measurements (triangular-weighted mean, tone amplitude) |
