@@ -33,13 +33,15 @@ xbiasd irefd pd vbpd vbcd bias_gmcd bias_ffd bias_cmpd vdd 0 bias
 xgloadd bias_gmcd bias_gmcd 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xfloadd bias_ffd bias_ffd 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xcloadd bias_cmpd bias_cmpd 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-vddd vddd 0 {vdd}
+* The current leaves through v1 or through the DAC's vss pin, whichever way
+* the held clock steers it, and both are read
 vdpd dpd 0 {vdd}
 vdnd dnd 0 0
 vclkd clkd 0 {vdd}
 vclkbd clkbd 0 0
 vv1d v1d 0 {vin_cm+0.05}
-xdacd dpd dnd clkd clkbd v1d v1d vbpd vbcd pd vddd 0 dac
+vvssd vssd 0 0
+xdacd dpd dnd clkd clkbd v1d v1d vbpd vbcd pd vdd vssd dac
 
 * Preamplifier gains from v1 and from v2 at 1 MHz
 xirefa irefa 0 iref_source
@@ -105,7 +107,7 @@ let t_read = 0
 
 * DAC current and capacitance at v1
 op
-let idac = -i(vddd)
+let idac = abs(i(vv1d)) + abs(i(vvssd))
 ac lin 1 1meg 1meg
 let cv1 = imag(1/(v(v1pb)-v(v1nb))) / (2*pi*1e6)
 let q1 = idac * 2e-9 / (2 * cv1)

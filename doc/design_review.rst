@@ -180,7 +180,7 @@ in this project's own words.
      - ``cmp_offset``: 30 mismatch samples of the comparator with ff_gm on
        its summing nodes, offset referred to v2 from a v2 ramp through both
        trip points, row ``cmp_offset_v2`` (±12 mV at 3 sigma, the v2
-       budget's share). @S1_RESULT@
+       budget's share). On the schematic at tt, 12 samples spread from -18.1 to +15.2 mV, about 11 mV sigma. Mismatch in the master latch alone gave about 8.5 mV sigma and in every other device about 10.8 mV (5 and 4 samples), most of it the summing-node sinks' current over a master pair of 65 uS. A trial with the master pair at twice its transconductance gave trip points of +6.3 and -5.3 mV and 8 samples within ±10.4 mV, about 20 mV at 3 sigma (schematic, not landed).
      - open, listed in signoff/pending
    * - S2
      - Cac does not block a Gm-C offset within a burst, so a 4 mV offset
@@ -190,8 +190,8 @@ in this project's own words.
      - ``modulator_offset``: the modulator bench with 4 mV of threshold
        shift on one Gm-C input device (ngspice alter of its delvto), at
        slow_cold where the feed-forward weight is largest, rows
-       ``span_gmc_offset`` and ``v2_peak_gmc_offset``. @S2_RESULT@
-     - @S2_STATUS@
+       ``span_gmc_offset`` and ``v2_peak_gmc_offset``. At slow_cold, with the extracted comparator and before the DAC rework: span 140.25% FS, while v2's mean moves by 26 mV and its peak reaches 81.6 mV against 68 mV.
+     - span met; v2 budget open, listed
    * - S3
      - After a long sleep the ff_gm gates sit far from their bias and
        recover with Cac's 3.6 us, so a burst after a sleep differs from one
@@ -202,7 +202,7 @@ in this project's own words.
        impedance while pd is low (doc/notes/modulator.rst).
      - ``modulator``: +70% FS after a long sleep with the input held
        against +70% right after a -70% burst and 50 ns of sleep, row
-       ``sleep_error``. @S3_RESULT@
+       ``sleep_error``. 0.000% FS at tt, the two bursts giving the same mean (extracted comparator). In a trial deck of ff_gm with the bias block the gates were within 12 to 20 mV of their final bias 160 ns after pd fell (schematic).
      - done
    * - S4
      - With the clock running between bursts, the clock generator and the
@@ -213,7 +213,7 @@ in this project's own words.
        clock may run or stop while enable is low.
      - ``powerdown_clocked``: the clock runs at 250 MHz while enable is low,
        row ``powerdown_clocked_current`` (10 uA at tt), printed at every
-       corner. @S4_RESULT@
+       corner. 5.0, 4.5 and 10.9 uA at tt, slow_cold and fast_hot (schematic, before the DAC rework); the row binds at tt only.
      - done
 
 Review of the first cut
@@ -235,8 +235,8 @@ Review of the first cut
      - major
      - Reset switch 4 um to 240 um. Both ff_gm gates are tied to one bias
        node in reset, so Cac stores only what is left on v1.
-     - ``modulator``, row ``cac_stored`` (0.3 mV). @R1_RESULT@
-     - @R1_STATUS@
+     - ``modulator``, row ``cac_stored`` (0.3 mV). At tt with the extracted comparator: 0.111 mV stored, 0.7 mV at v2, and v2's mean 20.8 mV at +70% FS against 17.5 mV for the ideal loop with this comparator's Uv (18 mV), 3.3 mV against the 3 mV asked.
+     - Cac term done; the rest of the v2 excess is open, listed
    * - R2
      - The ff_gm gates fall to 0 V in power-down and are 177 mV below their
        bias 1.3 us after release.
@@ -247,43 +247,43 @@ Review of the first cut
    * - R3
      - The DAC's charge per pulse depends on the previous decision.
      - major
-     - @R3_FIX@
-     - @R3_RESULT@
-     - @R3_STATUS@
+     - The data pair returns to zero in every cycle: hold_retime holds dp and dn low in a blank after each clock fall, and the latches change only inside it, so every pulse starts from the same state (doc/notes/dac_and_bias.rst).
+     - ``dac_pattern`` (pulses after a change against pulses after a repeat at 50%, 70% and 90% ones), row ``dac_memory`` (±0.2%): +0.024 to +0.080% at the locked corners and the six crossings (schematic).
+     - done
    * - R4
      - The DAC's charge moves with the input common mode at 1.08 V and
        125 C, and the span keeps only 0.3 to 0.4% FS of margin at two
        crossings.
      - major
-     - @R4_FIX@
-     - @R4_RESULT@
-     - @R4_STATUS@
+     - The dump path is a copy of a data switch into a node that a small regulator holds at v1's common mode, and the clock pair's bodies go to vdd, so both hand-overs of a pulse see the same voltages at every input common mode.
+     - ``dac_pulse``: -0.118 to -0.020% of Idac T/2 at the locked corners and the six crossings, and within 0.14% over vin_cm 0 to 0.2 V at the two hot, low-supply crossings (schematic). The span at the crossings is not run yet.
+     - pulse charge done; span at the crossings open
    * - R5
      - A 4096-cycle tone gives 62.5 to 65.7 dB SNDR, set by HD2 and HD3.
      - major
      - HD2 is the DAC's memory (R3). ``make spectrum`` runs the long tone.
-     - @R5_RESULT@
-     - @R5_STATUS@
+     - ``make spectrum`` (4096 data cycles, bin 4 of 4096, Hann window, 1 MHz band) has not completed at a locked corner on the current design.
+     - open, listed in signoff/pending
    * - R6
      - Front-end noise is 19.1 to 20.4 nV/rtHz at the hot, low-supply
        crossings against 15.
      - major
-     - @R6_FIX@
-     - @R6_RESULT@
-     - @R6_STATUS@
+     - Not landed yet.
+     - None on the current design.
+     - open, listed in signoff/pending
    * - R7
      - The Gm-C integrator at 125 C and 1.08 V has its pole at 374 to
        590 kHz and its unity-gain frequency 30% low.
      - major
-     - @R7_FIX@
-     - @R7_RESULT@
-     - @R7_STATUS@
+     - Not landed yet.
+     - None on the current design.
+     - open, listed in signoff/pending
    * - R8
      - CMFB phase margin 44.8 degrees at ff, -40 C, 1.32 V, wcs.
      - major
-     - @R8_FIX@
-     - @R8_RESULT@
-     - @R8_STATUS@
+     - Not landed yet.
+     - None on the current design.
+     - open, listed in signoff/pending
    * - R9
      - The ELD weight is a fixed current over gm_m and does not track the
        feed-forward and v2 weights.
@@ -291,17 +291,17 @@ Review of the first cut
      - None yet. The tolerance is stated in the loop design (±30% on A/e
        and B/e) and the weights are measured.
      - ``loop_weights``: A and B over their design values from block
-       simulations at each corner and crossing. @R9_RESULT@
+       simulations at each corner and crossing. At tt, extracted comparator, before the DAC rework: A 0.70 and B 1.09 times their design values. ``ff_op`` at the six crossings gives Gff from 0.30 to 0.56 mS, a spread that A follows.
      - open, listed in signoff/pending
    * - R10
      - ``dac_noise`` finds no operating point at ss, -40 C, bcs.
      - minor
-     - @R10_FIX@
-     - @R10_RESULT@
-     - @R10_STATUS@
+     - Nodesets near the biased state in ``dac_noise``.
+     - ``dac_noise`` prints at the three locked corners and the six crossings: 3.97 to 5.62 nV/rtHz at the shunt (.noise estimate, schematic).
+     - done
    * - R11
      - After +110% FS a step to +50% needs about 170 cycles to settle.
      - minor
      - ``make overload`` records it.
-     - @R11_RESULT@
-     - @R11_STATUS@
+     - Not run on the current design.
+     - open, listed in signoff/pending

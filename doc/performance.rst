@@ -44,3 +44,16 @@ gmc_loop      tt, slow_cold, fast_hot      3 s each
 
 The whole of CI meets its 30-minute aim. The sine run misses its 15-minute
 aim, which is listed in signoff/pending.
+
+Benches added since
+===================
+
+The modulator bench now makes three runs a corner side by side (340, 340 and
+460 clock cycles), ``modulator_offset`` two more at slow_cold, and
+``cmp_offset`` 30 mismatch samples a corner of a 200-cycle comparator ramp
+(about 66 s a sample at tt on a quiet machine). A trial of the modulator
+deck with the sequencer's clock from a digital source in place of its
+analog-to-digital bridge kept the same 124 time points a cycle, and saving
+only the vectors the figures need did not change the run time, so the cost
+per cycle is set by the analog circuit itself. No whole CI run with these
+benches has completed yet, so their wall times are not recorded here.

@@ -43,6 +43,7 @@ def main():
     config = Path("signoff/skashunt.toml").read_text()
     config = config.replace('include = "signoff/skashunt.limits.toml"',
                             'include = "%s/skashunt.limits.toml"' % out)
+    config = re.sub(r"(?m)^(corners|reason) = .*\n", "", config)
     (out / "skashunt.toml").write_text(config)
     print("wrote %s/skashunt.toml with %d crossing corners" % (out, len(CROSSINGS)))
 

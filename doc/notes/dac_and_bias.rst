@@ -39,8 +39,8 @@ Every figure below comes from ``signoff sim`` on the schematic, with the
 three locked corners from ``signoff/skashunt.toml`` and the six range
 crossings from the configuration that ``scripts/crossings_config.py``
 writes, both run through copies whose schematic path pointed at the netlists
-of these sources. The pulse error is the charge per pulse against
-Idac times T/2, worst of both sides, from ``dac_pulse``. The memory is a pulse
+of these sources. The pulse error is the charge per pulse against Idac
+times T/2, worst of both sides, from ``dac_pulse``. The memory is a pulse
 after a change of decision minus one after a repeat, in % of the mean pulse,
 worst of both sides and of 50%, 70% and 90% ones, from ``dac_pattern``. The
 noise is the DAC and its bias line at the shunt at 100 kHz, after the 50%
@@ -152,11 +152,11 @@ only when the decision changed. At each change the switch turning on took its
 channel and overlap charge from its own side and the one turning off gave it
 back to the other, about 5 fC or 2% of a pulse (+5.2 fC into the new side
 and -4.6 fC out of the old one in an exploration run at ff_hot_lo_wcs with an
-ideal clock). A pulse after a
-change therefore carried more than one after a repeat, which is the memory of
-design-review case R3. The data pair now returns to zero in every cycle (see
-above), so each switch turns on and off once per pulse of its own side, and
-``dac_pattern`` gives at most +0.080% over all corners and crossings.
+ideal clock). A pulse after a change therefore carried more than one after a
+repeat, which is the memory of design-review case R3. The data pair now
+returns to zero in every cycle (see above), so each switch turns on and off
+once per pulse of its own side, and ``dac_pattern`` gives at most +0.080% over
+all corners and crossings.
 
 Pulse charge moved with the input common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -167,20 +167,21 @@ the dump phase, and the charge that moved them at every hand-over came out of
 the pulse. At ff, 125 C and 1.08 V the clock switches also came out of
 saturation with v1 at 0.25 V. With an ideal clock the pulse error at
 ff_hot_lo_wcs was +0.40, -0.27 and -1.37% at vin_cm 0, 0.1 and 0.2 V (case
-R4). Longer clock switches (0.5 um) only halved the shift of the common source,
-left 0.9% over the common-mode range and would have added an estimated 40 uA
-of clock power. The fix is the
-dump-level regulator and the clock pair's bodies at vdd: with an ideal clock
-the same corner now gives +0.15, +0.10 and +0.10%.
+R4). Longer clock switches (0.5 um) only halved the shift of the common
+source, left 0.9% over the common-mode range and would have added an
+estimated 40 uA of clock power. The fix is the dump-level regulator with the
+clock pair's bodies at vdd. With an ideal clock the same corner now gives
++0.15, +0.10 and +0.10%.
 
 Clock gating in power-down changed the pulse width
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 A NOR gate with pd in place of the first inverter of each phase made the
 first edge's rise slow and lengthened each pulse: +2.98% at tt and +4.72% at
-slow_cold (``dac_pulse``). A second NOR in each phase left +0.35 to +1.55%
-over the nine corners with the new DAC. The transmission gate at the input
-leaves the chain as it was, and the wider pull-up of the first inverter
-brings the result to -0.12 to -0.02%. That pull-up moves the pulse charge by
+slow_cold (``dac_pulse``, first-cut DAC). A second NOR in each phase left
++0.35 to +1.55% over the nine corners with the new DAC (exploration runs of
+the same deck). The transmission gate at the input leaves the chain as it
+was, and the wider pull-up of the first inverter brings the result to -0.12
+to -0.02%. That pull-up moves the pulse charge by
 about 0.8% at tt per 0.4 um, so it must not be changed without rerunning
 ``dac_pulse`` at every corner.
 

@@ -21,36 +21,48 @@ Delta-Sigma Modulator Clocked at 6GHz in 45nm CMOS", Fig. 8.7.1 and 8.7.2).
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves, the SPICE
-comparator and top level, the sequencer in d_cosim or as its synthesised
-transistor netlist where the row says so), from the whole `signoff run` of
-`.ci/run` in a fresh clone, on the bench named. Nothing is extracted yet, and the model is
-not built yet. The whole list of what is still open is `signoff/pending`.
+The comparator is drawn and extracted (C only), and every bench of the
+modulator simulates its extraction. The other analog blocks are their
+xschem schematics with estimated wire loads, the top level is SPICE and the
+sequencer runs in d_cosim, or as its synthesised transistor netlist where the
+row says so. The model is not built yet. The figures below come from
+`signoff run` and `signoff sim` on the benches named, and the whole list of
+what is still open is `signoff/pending`. The README of the previous landing
+gave the schematic comparator's figures, and those before the DAC and
+clock-gating rework are in the design notes.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| comparator regeneration, 1 mV beyond the conditional trip point | ≤ 1.5 ns (extracted) | 0.50 ns | 0.59 ns | 0.57 ns | comparator (schematic only) |
-| conditional trip points at v2 | | ±11.7 mV | ±8.8 mV | ±12.2 mV | comparator |
-| enable to data-valid | ≤ 400 ns | 300.2 ns | 300.3 ns | 300.2 ns | modulator |
-| span, +70% minus -70% of full scale | 137.5 to 142.5% FS | 140.18% FS | 141.68% FS | 140.49% FS | modulator |
-| active power, of which the sequencer | ≤ 1.3 mW (tt) | 0.931 mW, 0.076 mW | 0.717 mW, 0.060 mW | 1.207 mW, 0.104 mW | modulator |
-| -3 dBFS tone amplitude error | ≤ 2.5% FS | 0.37% FS | | | sine |
-| power-down current, clock stopped, sequencer as transistors | ≤ 10 uA (fast_hot) | | | 7.37 uA | powerdown |
-| Gm-C offset at the shunt, mean ± 3 sigma of 30 samples | ±4 mV | -1.70 to +1.99 mV over the three corners | | | gmc_offset |
-| DAC offset at the shunt, mean ± 3 sigma of 30 samples | ±4 mV | -1.03 to +0.77 mV over the three corners | | | dac_offset |
-| CMFB phase margin | ≥ 45 deg | 54.0 deg | 59.0 deg | 54.6 deg | gmc_loop |
-| CMFB start-up from either rail | ≤ 200 ns | 110 ns | 131 ns | 136 ns | startup |
+| comparator regeneration, 1 mV beyond the conditional trip point, extracted | ≤ 1.5 ns | 0.81 ns | 0.95 ns | 0.92 ns | comparator (`signoff/comparator.toml`) |
+| conditional trip points at v2, extracted | | +13.7 / -14.3 mV | +11.1 / -10.6 mV | +14.6 / -15.6 mV | comparator |
+| enable to data-valid | ≤ 400 ns | 300.2 ns | | | modulator |
+| span, +70% minus -70% of full scale | 137.5 to 142.5% FS | 140.40% FS | | | modulator |
+| active power, of which the sequencer | ≤ 1.3 mW (tt) | 0.998 mW, 0.101 mW | | | modulator |
+| power-down current, clock stopped, sequencer as transistors | ≤ 10 uA (fast_hot) | | | 7.93 uA | powerdown |
+| DAC charge per pulse against Idac T/2 | ±0.4% (plan) | -0.049% | -0.058% | -0.118% | dac_pulse |
+| DAC pulse after a change against after a repeat | ±0.2% (project row) | +0.060% | +0.059% | +0.080% | dac_pattern |
+| comparator and ff_gm offset at v2, 3 sigma | ±12 mV (project row) | about 33 mV, missed | | | cmp_offset (schematic, 12 samples) |
+| span with 4 mV of Gm-C offset | 137.5 to 142.5% FS | | 140.25% FS | | modulator_offset |
+| v2 peak with 4 mV of Gm-C offset | ≤ 68 mV (project row) | | 81.6 mV, missed | | modulator_offset |
+| +70% FS after a short sleep against a long one | ≤ 0.5% FS (project row) | 0.000% FS | | | modulator |
+| power-down current, clock running | ≤ 10 uA at tt (project row) | 5.0 uA | 4.5 uA | 10.9 uA | powerdown_clocked |
 | model SNDR, model agreement, sequencer rows | | not built yet | | | |
+
+The modulator rows at tt come from one `signoff sim` run with the reworked
+DAC. The DAC rows come from `signoff sim` on the schematic. The rows for
+`cmp_offset`, `modulator_offset` and `powerdown_clocked` were run before the
+DAC rework, which leaves the comparator, ff_gm and the Gm-C integrator
+unchanged. Empty cells were not run in this form, and the CI run of the
+landed commit gives every row at every corner in its log.
 
 The wake-time stretch goal of 200 ns is missed (300 ns), because N_bias and
 N_settle are 40 and 32 cycles.
 
 The noise of the front end is an estimate from `.noise`, since the circuit
-is clocked, taken with `signoff sim` on the schematic (`make records` runs
-these benches): 15.7 nV/rtHz (tt) and 17.9 nV/rtHz (fast_hot) at the shunt at
-100 kHz for the input network and the Gm-C integrator (`gmc_noise`), and 4.7
-and 5.6 nV/rtHz for the DAC with its bias and R_ref (`dac_noise`), against
-15 nV/rtHz in all.
+is clocked, taken with `signoff sim` on the schematic: 15.7 nV/rtHz (tt) and
+17.9 nV/rtHz (fast_hot) at the shunt at 100 kHz for the input network and the
+Gm-C integrator (`gmc_noise`, previous landing), and 4.73 and 5.62 nV/rtHz
+for the DAC with its bias and R_ref (`dac_noise`), against 15 nV/rtHz in all.
 
 ## Pins
 
