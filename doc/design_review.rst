@@ -291,7 +291,7 @@ Review of the first cut
      - None yet. The tolerance is stated in the loop design (±30% on A/e
        and B/e) and the weights are measured.
      - ``loop_weights``: A and B over their design values from block
-       simulations at each corner and crossing. At tt, extracted comparator, before the DAC rework: A 0.70 and B 1.09 times their design values. ``ff_op`` at the six crossings gives Gff from 0.30 to 0.56 mS, a spread that A follows.
+       simulations at each corner and crossing. With the extracted comparator and the reworked DAC: A 0.56, 0.61 and 0.57 and B 0.84, 0.82 and 0.92 times their design values at tt, slow_cold and fast_hot. ``ff_op`` at the six crossings gives Gff from 0.30 to 0.56 mS, a spread that A follows.
      - open, listed in signoff/pending
    * - R10
      - ``dac_noise`` finds no operating point at ss, -40 C, bcs.

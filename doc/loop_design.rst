@@ -81,9 +81,20 @@ corner: q1 from the DAC current and the capacitance at v1, the feed-forward
 weight g as the ratio of the master preamplifier's gains from v1 and from v2
 at 1 MHz, the Gm-C unity-gain frequency with its real load, and the trip
 points from a v2 ramp through the clocked comparator. Then A = g q1 / Uv and
-B = 2 wu T q1 / Uv. At tt, with the extracted comparator and before the DAC
-rework, it gave g = 6.6, q1 = 1.39 mV, 108 MHz and ±12.4 mV, so A is 0.70
-and B 1.09 times its design value. The bench now reads Idac at the DAC's own outputs, because the reworked DAC's regulator draws from vdd as well.
+B = 2 wu T q1 / Uv. With the extracted comparator and the reworked DAC it
+gives (``signoff sim``, outside CI):
+
+=========  ======  ======  =========  ======  ========  =====  =====
+corner     Idac    q1      g          fu      trip      A/A0   B/B0
+=========  ======  ======  =========  ======  ========  =====  =====
+tt         126.9   1.39    6.61       103.1   ±15.4 mV  0.56   0.84
+slow_cold  115.4   1.15    7.19       100.2   ±12.7 mV  0.61   0.82
+fast_hot   139.2   1.70    6.00       100.3   ±16.6 mV  0.57   0.92
+=========  ======  ======  =========  ======  ========  =====  =====
+
+Idac is in uA, q1 in mV and fu in MHz. A is about 40% below its design
+value at every corner, outside the tolerance, and is listed in
+signoff/pending.
 
 In the same calculation the ideal loop holds v2's mean at ±0.97 Uv for
 ±70% FS, or ±0.895 Uv with A and B at 0.70 and 1.09 times their design
