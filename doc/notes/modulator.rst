@@ -59,7 +59,9 @@ tt +2.98%, against -0.13% before). The ``modulator`` bench gave a span of
 135.96% FS at tt. A second NOR2 in each phase, also fed by pd, puts its slow
 rise on the other edge. ``dac_pulse`` then gave +0.37%, +0.56% and +0.43% at
 tt, slow_cold and fast_hot (schematic). Other pairings of kit sizes gave
--2.1% to +0.9% at tt.
+-2.1% to +0.9% at tt. The DAC rework then replaced both NORs with a transmission gate
+at the clock input, which keeps every gate out of the chain
+(doc/notes/dac_and_bias.rst).
 
 Feed-forward gates left at 0 V by power-down
 --------------------------------------------
