@@ -33,14 +33,19 @@ save v1p v1n v2p v2n
 ac dec 40 1 10G
 
 * take v2 over v1 so the passive stage's pole drops out
-let gain = abs((v(v2p)-v(v2n))/(v(v1p)-v(v1n)))
+let h = (v(v2p)-v(v2n))/(v(v1p)-v(v1n))
+let gain = abs(h)
+let phase = 180/pi*cph(h)
 meas ac a0 find gain at=10
 meas ac fu when gain=1 fall=1
+meas ac phu find phase at=fu
 let a0db = 20*log10(a0)
 let fum = fu/1e6
 let pole = fu/a0/1e3
+let excess = -90 - phu
 echo "dc_gain_db = $&a0db"
 echo "unity_mhz = $&fum"
 echo "pole_khz = $&pole"
+echo "excess_phase_deg = $&excess"
 .endc
 .end

@@ -25,7 +25,7 @@ xff v1p v1n sump sumn 0 pd bias_ff vdd 0 ff_gm
 * comparator as the load, master tracking (clk low)
 vclk clk 0 0
 vclkb clkb 0 {vdd}
-xcmp v2p v2n sump sumn clk clkb mp mn sp sn pd bias_cmp vdd 0 comparator
+xcmp v2p v2n sump sumn clk clkb mp mn slp sln pd bias_cmp vdd 0 comparator
 
 .control
 * whole front end, referred through the RC to the shunt

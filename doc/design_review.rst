@@ -268,22 +268,22 @@ Review of the first cut
      - Front-end noise is 19.1 to 20.4 nV/rtHz at the hot, low-supply
        crossings against 15.
      - major
-     - Not landed yet.
-     - None on the current design.
-     - open, listed in signoff/pending
+     - Input pair 1000/1 um at 125 uA a side, degeneration 100 ohm, larger sinks and loads with rppd under the loads (doc/notes/gmc_integrator.rst).
+     - ``noise`` (.noise estimate, schematic), row ``noise_total``: 10.4 to 14.5 nV/rtHz at the shunt at the locked corners and six crossings.
+     - done
    * - R7
      - The Gm-C integrator at 125 C and 1.08 V has its pole at 374 to
        590 kHz and its unity-gain frequency 30% low.
      - major
-     - Not landed yet.
-     - None on the current design.
-     - open, listed in signoff/pending
+     - Folding level set by a replica at the cascodes' density, a cascode on the bias mirror, C2 2 x 2.8 pF.
+     - ``gmc_ac``: pole 143 to 281 kHz at every corner and crossing; unity-gain frequency within ±10% of tt at five of nine, 62 to 131 MHz at four crossings.
+     - pole done; unity-gain spread open, listed
    * - R8
      - CMFB phase margin 44.8 degrees at ff, -40 C, 1.32 V, wcs.
      - major
-     - Not landed yet.
-     - None on the current design.
-     - open, listed in signoff/pending
+     - CMFB sense pairs in weak inversion, mirror lengths reworked.
+     - ``gmc_loop``: 52.0 to 66.7 degrees at every corner and crossing.
+     - done
    * - R9
      - The ELD weight is a fixed current over gm_m and does not track the
        feed-forward and v2 weights.

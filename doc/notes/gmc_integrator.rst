@@ -139,14 +139,19 @@ The margins are Vds - Vdsat of the worse device of each pair (``gmc_op``).
 The first cut's sink kept 13 mV at ss_hot_lo_wcs and 25 mV at ff_hot_lo_bcs.
 
 ``gmc_offset`` (30 samples) gives mean ± 3 sigma of -1.25 to +1.44 mV at tt,
--1.25 to +1.44 mV at slow_cold and -1.30 to +1.49 mV at fast_hot at the
-shunt. ``powerdown`` reads 8.54 uA at fast_hot with this integrator and the
-other cells as they stood (the README's run gave 7.37 uA). ``loop_weights`` gives a unity-gain frequency,
-taken from the gain at 1 MHz, of 103, 100 and 100 MHz and a v2 weight of 0.89,
-0.85 and 1.00 times its design value at tt, slow_cold and fast_hot. At
-ss_cold_lo_bcs and ss_hot_lo_wcs it gives 138 and 67 MHz and 1.49 and 0.81
-times, so the cold bcs crossing is outside the ±30% that ``v2_weight_ratio``
-allows.
+-1.25 to +1.44 mV at slow_cold and -1.30 to +1.49 mV at fast_hot at the shunt.
+``powerdown`` reads 8.54 uA at fast_hot with this integrator and the other
+cells as they stood (the README's run gave 7.37 uA). ``loop_weights`` gives a
+unity-gain frequency, taken from the gain at 1 MHz, of 103, 100 and 100 MHz
+and a v2 weight of 0.89, 0.85 and 1.00 times its design value at tt, slow_cold
+and fast_hot. At ss_cold_lo_bcs and ss_hot_lo_wcs it gives 138 and 67 MHz and
+1.49 and 0.81 times, so the cold bcs crossing is outside the ±30% that
+``v2_weight_ratio`` allows.
+
+One ``modulator`` run at tt with this integrator and the other cells as they
+stood gave data-valid 300.2 ns after enable, a span of 140.41% FS, 1.149 mW
+(0.101 mW of it the sequencer's), and v2's mean at +19.8 and -20.4 mV with a
+peak of 34.0 mV.
 
 The unity-gain frequency misses its tolerance of ±10% of the tt value at four
 crossings. The first cut spanned 63 to 125 MHz, this one 62 to 131 MHz. The
@@ -253,39 +258,40 @@ cascode M41 now holds M5's drain at the folding level.
 Loads in triode at 1.08 V
 -------------------------
 With 5 kohm under each load, the PMOS cascode bias of the first cut left the
-loads in deep triode (Vds 0.07 V) at slow_cold, and v2 fell to 0.35 V. R3 grew to 82 kohm
-and M13 follows M25's current density, which gives the loads 15 to 179 mV of
-margin.
+loads in deep triode (Vds 0.07 V) at slow_cold, and v2 fell to 0.35 V. R3 grew
+to 82 kohm and M13 follows M25's current density, which gives the loads 15 to
+179 mV of margin.
 
 CMFB sense tails out of headroom
 --------------------------------
 At 1.08 V and -40 C the 8/0.5 um sense pairs left their tails at the edge of
-triode, the tail current fell to 7.6 uA, and the common mode settled 30 to 40 mV low.
-20/0.5 um sense devices in weak inversion leave the tails saturated, and v2's
-common mode now stays within -23 and +20 mV of 0.37 vdd.
+triode, the tail current fell to 7.6 uA, and the common mode settled 30 to 40
+mV low. 20/0.5 um sense devices in weak inversion leave the tails saturated,
+and v2's common mode now stays within -23 and +20 mV of 0.37 vdd.
 
 CMFB phase margin with the larger loads
 ---------------------------------------
 A higher CMFB gain for a smaller common-mode error cut the phase margin to 31
 to 47 deg. The load gates (12/0.75 um in place of 16/1 um) and the x mirror
-(0.75 um) moved the poles at vcmfb and x up, and M36 copies x 2.5 times,
-the lowest gain that keeps the common-mode error within about 20 mV. A 0.5 um x mirror was tried first. Its output conductance made
-M36 copy x 6.3 times in place of 4, which moved the common mode by 26 mV, so
-0.75 um is the shortest used.
+(0.75 um) moved the poles at vcmfb and x up, and M36 copies x 2.5 times, the
+lowest gain that keeps the common-mode error within about 20 mV. A 0.5 um x
+mirror was tried first. Its output conductance made M36 copy x 6.3 times in
+place of 4, which moved the common mode by 26 mV, so 0.75 um is the shortest
+used.
 
 Wake-up with the larger devices
 -------------------------------
-About twice the sink and tail gate area and twice the C2 made ``startup``
-take 250 to 430 ns at the locked corners. The sinks went to 1.5 um and the
-tails to 1 um, which cuts their gate area to about a half and a quarter, and the kick capacitors were scaled to the new loads. The
-common mode then slews at the loads' excess current over the cascode current,
-which the CMFB's 2.5 times copy of x and the 5 uA of M40 set near 45 uA. A
-diode helper switched onto ``bias`` during reset and fed from vbp was also
-tried. It formed a positive loop through M5 and vbp, held ``bias`` 35 mV high
-through reset and made the start-up 370 to 415 ns, so it was dropped. Note
-that the kick of C6 grows with vdd while the vbp it should reach does not, so
-start-up from the high rail is slowest at 1.32 V and from the low rail at 1.08
-V.
+About twice the sink and tail gate area and twice the C2 made ``startup`` take
+250 to 430 ns at the locked corners. The sinks went to 1.5 um and the tails to
+1 um, which cuts their gate area to about a half and a quarter, and the kick
+capacitors were scaled to the new loads. The common mode then slews at the
+loads' excess current over the cascode current, which the CMFB's 2.5 times
+copy of x and the 5 uA of M40 set near 45 uA. A diode helper switched onto
+``bias`` during reset and fed from vbp was also tried. It formed a positive
+loop through M5 and vbp, held ``bias`` 35 mV high through reset and made the
+start-up 370 to 415 ns, so it was dropped. Note that the kick of C6 grows with
+vdd while the vbp it should reach does not, so start-up from the high rail is
+slowest at 1.32 V and from the low rail at 1.08 V.
 
 Folding level between the pair and the sinks
 ---------------------------------------------
@@ -293,14 +299,14 @@ At ff, 125 C and an input common mode of 0 V the pair wants the folding nodes
 low, while at ss, 125 C the sinks and at 1.08 V the cascodes want them high.
 With M10 at the cascodes' density the level is I9 R2 within 15 mV. It is set
 so that at ff_hot_lo_bcs the pair, the sinks and the cascodes keep 54, 33 and
-27 mV, which leaves the sinks 15 mV at ss_hot_lo_wcs. At ff_hot_lo_bcs the first
-cut had 43.4 dB of DC gain, because its cascodes were in triode.
+27 mV, which leaves the sinks 15 mV at ss_hot_lo_wcs. At ff_hot_lo_bcs the
+first cut had 43.4 dB of DC gain, because its cascodes were in triode.
 
 Comparator output on the shunt node
 -----------------------------------
 ``gmc_noise`` named the comparator's slave outputs sp and sn, and sp was also
-the shunt source's node, so the slave output was tied to the input source.
-The slave outputs now have their own names.
+the shunt source's node, so the slave output was tied to the input source. The
+slave outputs now have their own names.
 
 Convergence of the noise deck
 -----------------------------
@@ -308,5 +314,5 @@ Convergence of the noise deck
 option gminsteps=50 the operating point fell back to spice3 gmin stepping,
 which failed, and one of the three noise runs aborted. The deck keeps
 ``dac_noise``'s nodesets without that option, and the DAC's noise run takes
-the data gate's source ``vdpd``, which has an AC value, as its input, because a noise run whose input source
-has no AC value did not converge.
+the data gate's source ``vdpd``, which has an AC value, as its input, because
+a noise run whose input source has no AC value did not converge.
