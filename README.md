@@ -36,9 +36,10 @@ clock-gating rework are in the design notes.
 | comparator regeneration, 1 mV beyond the conditional trip point, extracted | ≤ 1.5 ns | 0.81 ns | 0.95 ns | 0.92 ns | comparator (`signoff/comparator.toml`) |
 | conditional trip points at v2, extracted | | +13.7 / -14.3 mV | +11.1 / -10.6 mV | +14.6 / -15.6 mV | comparator |
 | enable to data-valid | ≤ 400 ns | 300.2 ns | | | modulator |
-| span, +70% minus -70% of full scale | 137.5 to 142.5% FS | 140.40% FS | | | modulator |
-| active power, of which the sequencer | ≤ 1.3 mW (tt) | 0.998 mW, 0.101 mW | | | modulator |
-| power-down current, clock stopped, sequencer as transistors | ≤ 10 uA (fast_hot) | | | 7.93 uA | powerdown |
+| span, +70% minus -70% of full scale | 137.5 to 142.5% FS | 140.41% FS | | | modulator |
+| front-end noise at the shunt, 100 kHz (.noise estimate) | ≤ 15 nV/rtHz (project row) | 11.91 | 10.70 | 13.69 | noise |
+| active power, of which the sequencer | ≤ 1.3 mW (tt) | 1.149 mW, 0.101 mW | | | modulator |
+| power-down current, clock stopped, sequencer as transistors | ≤ 10 uA (fast_hot) | | | 8.54 uA | powerdown |
 | DAC charge per pulse against Idac T/2 | ±0.4% (plan) | -0.049% | -0.058% | -0.118% | dac_pulse |
 | DAC pulse after a change against after a repeat | ±0.2% (project row) | +0.060% | +0.059% | +0.080% | dac_pattern |
 | comparator and ff_gm offset at v2, 3 sigma | ±12 mV (project row) | about 33 mV, missed | | | cmp_offset (schematic, 12 samples) |
@@ -48,21 +49,20 @@ clock-gating rework are in the design notes.
 | power-down current, clock running | ≤ 10 uA at tt (project row) | 5.0 uA | 4.5 uA | 10.9 uA | powerdown_clocked |
 | model SNDR, model agreement, sequencer rows | | not built yet | | | |
 
-The modulator rows at tt come from one `signoff sim` run with the reworked
-DAC. The DAC rows come from `signoff sim` on the schematic. The rows for
-`cmp_offset`, `modulator_offset` and `powerdown_clocked` were run before the
-DAC rework, which leaves the comparator, ff_gm and the Gm-C integrator
-unchanged. Empty cells were not run in this form, and the CI run of the
-landed commit gives every row at every corner in its log.
+The modulator, noise and power-down rows come from `signoff sim` runs with
+the reworked DAC and Gm-C integrator (doc/notes/gmc_integrator.rst), the DAC
+rows from `signoff sim` on the schematic. The rows for `cmp_offset`,
+`modulator_offset` and `powerdown_clocked` were run before the DAC and Gm-C
+rework. Empty cells were not run in this form. No whole CI run of these
+commits has completed yet.
 
 The wake-time stretch goal of 200 ns is missed (300 ns), because N_bias and
 N_settle are 40 and 32 cycles.
 
 The noise of the front end is an estimate from `.noise`, since the circuit
-is clocked, taken with `signoff sim` on the schematic: 15.7 nV/rtHz (tt) and
-17.9 nV/rtHz (fast_hot) at the shunt at 100 kHz for the input network and the
-Gm-C integrator (`gmc_noise`, previous landing), and 4.73 and 5.62 nV/rtHz
-for the DAC with its bias and R_ref (`dac_noise`), against 15 nV/rtHz in all.
+is clocked: the `noise` bench sums the input network, the Gm-C integrator and
+the DAC with its bias (nV/rtHz at the shunt, schematic, table above), and
+stays within 15 at the six range crossings too (10.4 to 14.5).
 
 ## Pins
 
