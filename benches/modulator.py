@@ -10,8 +10,8 @@
 #
 # With --gmc-offset the Gm-C integrator's input device on the v1p side gets
 # that threshold shift (ngspice alter of its delvto), so that the loop
-# carries an input offset, and only the two long-sleep runs are made. The
-# product has no switch for it.
+# carries an input offset, and only the two long-sleep runs are made, without
+# the sequencer's power run. The product has no switch for it.
 
 import argparse
 import re
@@ -102,7 +102,9 @@ def sequencer_power(env):
     """Supply power of the synthesised sequencer at transistor level, same corner."""
     body = (tr.ROOT / "benches/sequencer_power.sp").read_text().replace("$ROOT", str(tr.ROOT))
     deck = tr.preamble(env, "Sequencer power at " + env["SIGNOFF_CORNER"], []) + body.split("\n", 1)[1]
-    log = tr.run(env["SIGNOFF_DIR"], "sequencer_power", deck, minutes=25)
+    # Give it as long as the bursts beside it, since it takes 15 minutes at
+    # slow_cold on an idle machine and more than twice that under load
+    log = tr.run(env["SIGNOFF_DIR"], "sequencer_power", deck, minutes=70)
     found = re.search(r"^power_uw\s*=\s*(\S+)", log, re.M)
     if not found:
         raise SystemExit("the sequencer power run printed no power_uw")
@@ -157,10 +159,10 @@ def main():
     # Run the bursts, and the sequencer's power run beside them
     runs = [LONG_PLUS, LONG_MINUS] if args.gmc_offset else [LONG_PLUS, LONG_MINUS, REVERSED]
     with ThreadPoolExecutor(max_workers=len(runs) + 1) as pool:
-        sequencer_run = pool.submit(sequencer_power, env)
+        sequencer_run = None if args.gmc_offset else pool.submit(sequencer_power, env)
         jobs = [pool.submit(convert, env, run, args.gmc_offset) for run in runs]
         results = [job.result() for job in jobs]
-        sequencer = sequencer_run.result()
+        sequencer = sequencer_run.result() if sequencer_run else None
     plus, minus = results[0], results[1]
 
     # Span after the long sleep, power while converting +70%
@@ -175,8 +177,9 @@ def main():
     print("v2_peak_mv = %.2f" % (max(burst["v2_peak"] for burst in results) * 1e3))
     print("cac_stored_mv = %.3f" % (max(abs(burst["stored"]) for burst in results) * 1e3))
     print("power_analog_mw = %.4f" % (analog * 1e3))
-    print("power_sequencer_mw = %.4f" % (sequencer * 1e3))
-    print("power_mw = %.4f" % ((analog + sequencer) * 1e3))
+    if sequencer is not None:
+        print("power_sequencer_mw = %.4f" % (sequencer * 1e3))
+        print("power_mw = %.4f" % ((analog + sequencer) * 1e3))
 
     # +70% right after a burst at -70%, against +70% after the long sleep
     if len(results) == 3:
