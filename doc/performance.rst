@@ -49,11 +49,34 @@ Benches added since
 ===================
 
 The modulator bench now makes three runs a corner side by side (340, 340 and
-460 clock cycles), ``modulator_offset`` two more at slow_cold, and
-``cmp_offset`` 30 mismatch samples a corner of a 200-cycle comparator ramp
-(about 66 s a sample at tt on a quiet machine). A trial of the modulator
-deck with the sequencer's clock from a digital source in place of its
-analog-to-digital bridge kept the same 124 time points a cycle, and saving
-only the vectors the figures need did not change the run time, so the cost
-per cycle is set by the analog circuit itself. No whole CI run with these
-benches has completed yet, so their wall times are not recorded here.
+460 clock cycles) with the sequencer's power run beside them,
+``modulator_offset`` two more at slow_cold, and ``cmp_offset`` 30 mismatch
+samples of a 200-cycle comparator ramp. A trial of the modulator deck with
+the sequencer's clock from a digital source in place of its analog-to-digital
+bridge kept the same 124 time points a cycle, and saving only the vectors the
+figures need did not change the run time, so the cost per cycle is set by the
+analog circuit itself.
+
+The project's CI ran commit 4c4f770 in 5252 s and failed. Its longest
+benches, wall time each with every bench sharing the machine:
+
+=================  ===========  ==========================
+bench              corners      wall time
+=================  ===========  ==========================
+modulator          each corner  48 to 50 min, in parallel
+sine               tt           58 min
+cmp_offset         30 samples   68 CPU-min
+dac_offset         30 samples   25 to 38 CPU-min a corner
+powerdown          fast_hot     18 min
+powerdown_clocked  each corner  6 to 18 min
+comparator         each corner  15 to 17 min
+loop_weights       each corner  8 to 9 min
+=================  ===========  ==========================
+
+The modulator bench failed at slow_cold because its sequencer power run
+passed a 25-minute time-out. That run takes 5 minutes at tt and 15 at
+slow_cold on an idle machine (``signoff sim signoff/skashunt.toml
+sequencer_power``). It now has the bursts' 70 minutes, which adds no wall
+time because it runs beside them, and ``modulator_offset`` no longer makes
+it. The whole of CI misses its 30-minute aim, which is listed in
+signoff/pending.
