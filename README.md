@@ -125,6 +125,16 @@ with `bash .ci/run`.
 | `doc/` | loop design, design review table, performance and design notes |
 | `tests/` | pytest tests, planted faults and test inputs |
 
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy
+of the project, and the check named below must then fail.
+
+| fault | must fail | seen in a run |
+|---|---|---|
+| the ELD pair's drains drawn crossed (`eld_drains_crossed.patch`) | comparator LVS | LVS mismatch (`signoff run signoff/comparator.toml`) |
+| the CMFB error diode M34 drawn 7.5 um long in place of 0.75 um (`cmfb_diode_long.patch`) | row `cmfb_phase_margin` | 11.3, 18.1 and 12.8 degrees at tt, slow_cold and fast_hot against 45 (`signoff run signoff/skashunt.toml --only faults`, schematic) |
+
 The first cut of each leaf schematic was placed from a device list by a
 one-off script that is not kept: every device stands on a grid with net
 labels on its pins and no wires, and the reason for its size beside it. The
