@@ -133,7 +133,7 @@ of the project, and the check named below must then fail.
 | fault | must fail | seen in a run |
 |---|---|---|
 | the ELD pair's drains drawn crossed (`eld_drains_crossed.patch`) | comparator LVS | LVS mismatch (`signoff run signoff/comparator.toml`) |
-| the CMFB error diode M34 drawn 7.5 um long in place of 0.75 um (`cmfb_diode_long.patch`) | row `cmfb_phase_margin` | 11.3, 18.1 and 12.8 degrees at tt, slow_cold and fast_hot against 45 (`signoff run signoff/skashunt.toml --only faults`, schematic) |
+| the CMFB error diode M34 drawn 7.5 um long in place of 0.75 um (`cmfb_diode_long.patch`) | row `cmfb_phase_margin` | 11.3, 18.1 and 12.8 degrees at tt, slow_cold and fast_hot against 45 (schematic, the patched copy's run inside `signoff run signoff/skashunt.toml --only faults`, which was stopped before its clean run finished) |
 
 The first cut of each leaf schematic was placed from a device list by a
 one-off script that is not kept: every device stands on a grid with net
