@@ -48,3 +48,36 @@ The hot, low-supply crossings are also the slowest elsewhere (1.24 and
 The feed-forward transconductance spans 0.30 to 0.56 mS, because the ff_gm
 pair works in weak inversion with light degeneration, so its gm follows
 1/T. This is the spread behind design review R9.
+
+Power-down with the clock running
+---------------------------------
+
+Run with ``signoff sim build/crossings/skashunt.toml powerdown_clocked`` at
+the six crossings on commit d8c5f1b (schematic, the sequencer as its
+synthesised transistor netlist). The clock runs at 250 MHz while enable is
+low.
+
+================  ==========
+crossing          supply
+================  ==========
+ss_cold_lo_bcs    4.9 uA
+ff_hot_lo_bcs     10.2 uA
+ff_hot_lo_wcs     10.0 uA
+ss_hot_lo_wcs     5.3 uA
+ff_cold_hi_wcs    5.2 uA
+ss_cold_hi_bcs    5.4 uA
+================  ==========
+
+The project's row holds 10 uA at tt, where the current is 5.0 uA. At the two
+fast, hot crossings with 1.08 V the current reaches 10.2 and 10.0 uA, as at
+fast_hot (11.8 uA in the project's CI run of commit 4c4f770). That current is
+leakage of the fast, hot devices and the clock's charge into the gated
+inputs; the specification's own power-down row, with the clock stopped at
+fast_hot, is met.
+
+Not run at the crossings
+------------------------
+
+The ``loop_weights`` bench and the whole modulator have not been run at the
+crossings on the current design. ``make crossings`` lists the modulator at
+ss_hot_lo_wcs and ss_cold_lo_bcs.
