@@ -70,10 +70,9 @@ ss_cold_hi_bcs    5.4 uA
 
 The project's row holds 10 uA at tt, where the current is 5.0 uA. At the two
 fast, hot crossings with 1.08 V the current reaches 10.2 and 10.0 uA, as at
-fast_hot (11.8 uA in the project's CI run of commit 4c4f770). That current is
-leakage of the fast, hot devices and the clock's charge into the gated
-inputs; the specification's own power-down row, with the clock stopped at
-fast_hot, is met.
+fast_hot (11.8 uA in the project's CI run of commit 4c4f770). The bench does
+not split the current by block. The specification's own power-down row, with
+the clock stopped at fast_hot, is met.
 
 Not run at the crossings
 ------------------------
