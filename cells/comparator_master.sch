@@ -73,50 +73,50 @@ C {lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 20 430 0 1 {name=l35 sig_type=std_logic lab=cbot}
 C {lab_pin.sym} 20 400 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {cascode replica at half density} 60 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 400 0 0 {name=RCB w=0.5u l=77u m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 420 400 0 0 {name=RCB w=0.5u l=100u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l37 sig_type=std_logic lab=cbot}
 C {lab_pin.sym} 420 430 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {40 k x 5 uA: summing nodes near 0.2 V} 480 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 400 0 0 {name=MTA w=6.4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {52 k x 5 uA: summing nodes near 0.27 V, headroom for the sinks} 480 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 400 0 0 {name=MTA w=16u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 370 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 400 0 0 {name=l40 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 860 430 0 1 {name=l41 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 860 400 0 1 {name=l42 sig_type=std_logic lab=vdd}
-T {8 uA split tail} 900 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 400 0 0 {name=MTB w=6.4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 uA split tail} 900 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 400 0 0 {name=MTB w=16u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 370 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 400 0 0 {name=l44 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1280 430 0 1 {name=l45 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1280 400 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {8 uA split tail} 1320 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RDEG w=0.5u l=19u m=1 b=0 model=rppd body=vdd spiceprefix=X}
+T {20 uA split tail} 1320 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RDEG w=0.5u l=7.6u m=1 b=0 model=rppd body=vdd spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l47 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 0 630 0 0 {name=l48 sig_type=std_logic lab=sb}
-T {10 k: gm_m about 58 uS, wider linear range} 60 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 600 0 0 {name=MIA w=4u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4 k: gm_m about 150 uS, linear range kept} 60 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 600 0 0 {name=MIA w=8u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 570 0 1 {name=l49 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 400 600 0 0 {name=l50 sig_type=std_logic lab=v2p}
 C {lab_pin.sym} 440 630 0 1 {name=l51 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 440 600 0 1 {name=l52 sig_type=std_logic lab=sa}
 T {v2 pair, body at source for headroom} 480 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 600 0 0 {name=MIB w=4u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 600 0 0 {name=MIB w=8u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 570 0 1 {name=l53 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 820 600 0 0 {name=l54 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 860 630 0 1 {name=l55 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 860 600 0 1 {name=l56 sig_type=std_logic lab=sb}
 T {v2 pair, body at source for headroom} 900 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 600 0 0 {name=MSP w=16u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 600 0 0 {name=MSP w=23.2u l=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 570 0 1 {name=l57 sig_type=std_logic lab=sump}
-C {lab_pin.sym} 1240 600 0 0 {name=l58 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 1240 600 0 0 {name=l58 sig_type=std_logic lab=sbias}
 C {lab_pin.sym} 1280 630 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 600 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {40 uA: pair 8 + ff_gm 20 + cascode 12} 1320 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MSN w=16u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {49 uA: pair 20, ff_gm 20, cascode 9; L 3 for matching} 1320 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MSN w=23.2u l=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l61 sig_type=std_logic lab=sumn}
-C {lab_pin.sym} -20 800 0 0 {name=l62 sig_type=std_logic lab=bias}
+C {lab_pin.sym} -20 800 0 0 {name=l62 sig_type=std_logic lab=sbias}
 C {lab_pin.sym} 20 830 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {40 uA: pair 8 + ff_gm 20 + cascode 12} 60 730 0 0 0.2 0.2 {}
+T {49 uA: pair 20, ff_gm 20, cascode 9; L 3 for matching} 60 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 800 0 0 {name=MCP w=4u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 770 0 1 {name=l65 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 400 800 0 0 {name=l66 sig_type=std_logic lab=vcas}
@@ -137,18 +137,18 @@ C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RLN w=0.5u l=25u m=1 b=0 model=rppd body
 C {lab_pin.sym} 0 970 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1030 0 0 {name=l76 sig_type=std_logic lab=mn}
 T {13 k: tracking tau near 0.3 ns} 60 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=ML1 w=2u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=ML1 w=4u l=0.35u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 970 0 1 {name=l77 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 400 1000 0 0 {name=l78 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 440 1030 0 1 {name=l79 sig_type=std_logic lab=lt}
 C {lab_pin.sym} 440 1000 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {latch, L 0.25 for offset} 480 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1000 0 0 {name=ML2 w=2u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch, area for offset within the regeneration limit} 480 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1000 0 0 {name=ML2 w=4u l=0.35u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 970 0 1 {name=l81 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 820 1000 0 0 {name=l82 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 860 1030 0 1 {name=l83 sig_type=std_logic lab=lt}
 C {lab_pin.sym} 860 1000 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {latch, L 0.25 for offset} 900 930 0 0 0.2 0.2 {}
+T {latch, area for offset within the regeneration limit} 900 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1000 0 0 {name=MLT w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 970 0 1 {name=l85 sig_type=std_logic lab=lt}
 C {lab_pin.sym} 1240 1000 0 0 {name=l86 sig_type=std_logic lab=clk}
@@ -185,3 +185,21 @@ C {lab_pin.sym} -20 1400 0 0 {name=l106 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 1430 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1400 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {I4 0.76 uA: trip points near 8 mV at v2} 60 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1400 0 0 {name=MP3 w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1370 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 1400 0 0 {name=l110 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 440 1430 0 1 {name=l111 sig_type=std_logic lab=sbias}
+C {lab_pin.sym} 440 1400 0 1 {name=l112 sig_type=std_logic lab=vdd}
+T {5 uA into the sinks' diode} 480 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1400 0 0 {name=MBS w=3u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1370 0 1 {name=l113 sig_type=std_logic lab=sbias}
+C {lab_pin.sym} 820 1400 0 0 {name=l114 sig_type=std_logic lab=sbias}
+C {lab_pin.sym} 860 1430 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 1400 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {sink diode at the sinks' length, so they track the tails} 900 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1400 0 0 {name=MSOFF w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1370 0 1 {name=l117 sig_type=std_logic lab=sbias}
+C {lab_pin.sym} 1240 1400 0 0 {name=l118 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1280 1430 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 1400 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {pd: sink gates to vss} 1320 1330 0 0 0.2 0.2 {}

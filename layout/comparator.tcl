@@ -11,16 +11,19 @@ set sizes {
     MP1   {pmos 4 1 1}
     MP2   {pmos 4 1 1}
     MCB   {nmos 4 0.5 1}
-    MTA   {pmos 6.4 1 1}
-    MTB   {pmos 6.4 1 1}
-    MIA   {pmos 4 0.5 2}
-    MIB   {pmos 4 0.5 2}
-    MSP   {nmos 16 1 8}
-    MSN   {nmos 16 1 8}
+    MP3   {pmos 4 1 1}
+    MBS   {nmos 3 3 1}
+    MSOFF {nmos 0.5 0.13 1}
+    MTA   {pmos 16 1 2}
+    MTB   {pmos 16 1 2}
+    MIA   {pmos 8 0.5 4}
+    MIB   {pmos 8 0.5 4}
+    MSP   {nmos 23.2 3 4}
+    MSN   {nmos 23.2 3 4}
     MCP   {nmos 4 0.5 2}
     MCN   {nmos 4 0.5 2}
-    ML1   {nmos 2 0.25 2}
-    ML2   {nmos 2 0.25 2}
+    ML1   {nmos 4 0.35 2}
+    ML2   {nmos 4 0.35 2}
     MLT   {nmos 2 0.13 2}
     MLS   {nmos 30 1 15}
     ME1   {nmos 1 0.5 1}
@@ -34,8 +37,8 @@ set sizes {
     MSL2  {nmos 2 0.13 2}
     MSLT  {nmos 4 0.13 2}
     MSLS  {nmos 32 1 16}
-    RCB   {rppd 0.5 77 3}
-    RDEG  {rppd 0.5 19 1}
+    RCB   {rppd 0.5 100 3}
+    RDEG  {rppd 0.5 7.6 1}
     RLP   {rppd 0.5 25 1}
     RLN   {rppd 0.5 25 1}
     RSP   {rppd 0.5 25 1}
@@ -252,18 +255,19 @@ array set tracks {
     C2.vss3 15.2 C2.sump 15.9  C2.sumn 16.6
     C3.sump 20.6 C3.sumn 21.3  C3.vss 22.0   C3.et 22.7  C3.lt 23.4    C3.cbot 24.1 C3.lx 24.8
     C3.bias 25.5 C3.clk 26.2   C3.clkb 26.9
-    C5.bias 34.1 C5.pb 34.8    C5.pdb 35.5   C5.pd 36.2  C5.vss1 36.9  C5.sump 37.6 C5.sumn 38.3
-    C5.vss2 39.0 C5.v2p 39.7   C5.v2n 40.4
-    C6.sa 44.6   C6.sb 45.3    C6.vss 46.0   C6.pb 46.7  C6.vcas 47.4  C6.pdb 48.1  C6.pd 48.8
+    C5.bias 37.9 C5.sbias 38.6 C5.pb 39.3    C5.pdb 40.0 C5.pd 40.7    C5.vss1 41.4 C5.sump 42.1
+    C5.sumn 42.8 C5.vss2 43.5  C5.v2p 44.2   C5.v2n 44.9
+    C6.sa 49.1   C6.sb 49.8    C6.vss 50.5   C6.pb 51.2  C6.vcas 51.9  C6.pdb 52.6  C6.pd 53.3
+    C6.sbias 54.0
 }
-set left -17.9
-set right 17.9
+set left -20.2
+set right 24.0
 
 # Supply rails and taps
 supply_rail 0 0.75 -17.6 17.6 psd psc
-supply_rail 30.0 30.8 -17.6 17.6 psd psc
-supply_rail 56.3 57.1 -7.7 7.7 nsd nsc
-draw nwell -8.0 49.29 8.0 57.4
+supply_rail 30.0 30.8 -19.9 23.7 psd psc
+supply_rail 63.1 63.9 -8.7 12.0 nsd nsc
+draw nwell -9.0 54.49 12.3 64.2
 
 # Slave tails
 place_mos MST -13.38 2.45 top
@@ -306,8 +310,8 @@ gate_to MS1 4.11 C2.mp
 # Master cascodes, ELD pair and latch, mirrored
 place_mos MCP -6.28 18.4 bottom
 place_mos ME1 -3.64 17.9 bottom
-place_mos ML1 -1.33 17.9 bottom
-place_mos ML2 1.33 17.9 bottom
+place_mos ML1 -1.33 18.4 bottom
+place_mos ML2 1.33 18.4 bottom
 place_mos ME2 3.64 17.9 bottom
 place_mos MCN 6.28 18.4 bottom
 place_mos MCB 8.84 19.4 bottom
@@ -329,14 +333,14 @@ source_to MCP 19.6 19.9 {0 2}
 source_to MCN 19.6 19.9 {0 2}
 source_to ME1 18.6 18.9 {1}
 source_to ME2 18.6 18.9 {0}
-source_to ML1 18.6 18.9 {0 2} -2.09 2.09
-source_to ML2 18.6 18.9 {0 2} -2.09 2.09
+source_to ML1 19.6 19.9 {0 2} -2.09 2.09
+source_to ML2 19.6 19.9 {0 2} -2.09 2.09
 source_to MCB 21.6 21.9 {1}
 tie_to -6.28 19.75 C3.sump
 tie_to 6.28 19.75 C3.sumn
 tie_to -3.2 18.75 C3.et
 tie_to 3.2 18.75 C3.et
-tie_to 0 18.75 C3.lt
+tie_to 0 19.75 C3.lt
 tie_to 9.28 21.75 C3.cbot
 
 # Master latch and ELD tails
@@ -358,96 +362,121 @@ gate_bar MLS -10.83
 gate_to MLT 12.92 C3.clk
 tie_to 12.32 29.05 C3.lx
 
-# Master sinks and bias
-place_mos MN1 -15.67 32.1 top
-place_mos MB -13.59 32.1 top
-place_mos MSP -6.4 32.1 top
-place_mos MSN 6.4 32.1 top
-place_mos MBOFF 13.155 32.85 top
-place_mos MIN 14.255 32.95 top
+# Master sinks and bias. The sinks have their own diode at their length, so
+# that their current follows the tails over the corners
+place_mos MN1 -18.6 32.1 top
+place_mos MB -16.5 32.1 top
+place_mos MSP -7.98 34.0 top
+place_mos MSN 7.98 34.0 top
+place_mos MBOFF 16.0 32.85 top
+place_mos MIN 17.2 32.95 top
+place_mos MSOFF 19.2 32.85 top
+place_mos MBS 21.8 32.6 top
 source_to MN1 30.0 30.8 {1}
 source_to MB 30.0 30.8 {1}
-source_to MSP 30.0 30.8 {0 2 4 6 8}
-source_to MSN 30.0 30.8 {0 2 4 6 8}
+source_to MSP 30.0 30.8 {0 2 4}
+source_to MSN 30.0 30.8 {0 2 4}
 source_to MBOFF 30.0 30.8 {1}
 source_to MIN 30.0 30.8 {0}
+source_to MSOFF 30.0 30.8 {1}
+source_to MBS 30.0 30.8 {1}
 drain_to MN1 C5.pb 0
 drain_to MB C5.bias 0
-drain_to MSP C5.sump 1 3 5 7
-drain_to MSN C5.sumn 1 3 5 7
+drain_to MSP C5.sump 1 3
+drain_to MSN C5.sumn 1 3
 drain_to MBOFF C5.bias 0
 drain_to MIN C5.pdb 1
-gate_bar MN1 -13.59
-gate_bar MB -11.23
-gate_bar MSP 1.57
-gate_to MSN 0 C5.bias
-gate_bar MBOFF 14.255
-gate_to MIN 15.11 C5.pd
+drain_to MSOFF C5.sbias 0
+drain_to MBS C5.sbias 0
+gate_bar MN1 -16.5
+gate_to MB -15.5 C5.bias
+gate_bar MSP 0
+gate_to MSN 0 C5.sbias
+gate_bar MBOFF 17.2
+gate_to MIN 18.2 C5.pd
+gate_bar MSOFF 18.2
+gate_to MBS 20.9 C5.sbias
 
-# v2 pair: A B B A with end dummies, each unit in a well at its source
-place_mos MIAL -4.6 42.2 bottom MIA 2
-place_mos MIB 0 42.2 bottom
-place_mos MIAR 4.6 42.2 bottom MIA 2
-foreach {x1 x2} {-5.94 -3.26 -1.34 1.34 3.26 5.94} {
-    draw nwell $x1 40.89 $x2 44.36
+# v2 pair: A B B A A B B A with end dummies, each unit in a well at its source
+place_mos MIAL -9.2 46.7 bottom MIA 2
+place_mos MIB1 -4.6 46.7 bottom MIB 2
+place_mos MIAC 0 46.7 bottom MIA 2
+place_mos MIB2 4.6 46.7 bottom MIB 2
+place_mos MIAR 9.2 46.7 bottom MIA 2
+foreach x {-9.2 -4.6 0 4.6 9.2} {
+    draw nwell [expr {$x - 1.34}] 45.39 [expr {$x + 1.34}] 48.86
 }
-foreach {x1 x2} {-5.6 -3.6 -0.8 0.8 3.6 5.6} {
-    draw nsd $x1 43.65 $x2 44.05
-    draw nsc [expr {$x1 + 0.1}] 43.77 [expr {$x2 - 0.1}] 43.93
+foreach {x1 x2} {-10.2 -8.2 -5.4 -3.8 -0.8 0.8 3.8 5.4 8.2 10.2} {
+    draw nsd $x1 48.15 $x2 48.55
+    draw nsc [expr {$x1 + 0.1}] 48.27 [expr {$x2 - 0.1}] 48.43
 }
-source_to MIAL 43.6 44.1 {0 1} -6.23 -3.85
-source_to MIB 43.6 44.1 {1} -0.9 0.9
-source_to MIAR 43.6 44.1 {1 2} 3.85 6.23
+source_to MIAL 48.1 48.6 {0 1} -10.83 -8.45
+source_to MIB1 48.1 48.6 {1} -5.5 -3.7
+source_to MIAC 48.1 48.6 {1} -0.9 0.9
+source_to MIB2 48.1 48.6 {1} 3.7 5.5
+source_to MIAR 48.1 48.6 {1 2} 8.45 10.83
 drain_to MIAL C5.sumn 2
-drain_to MIB C5.sump 0 2
+drain_to MIB1 C5.sump 0 2
+drain_to MIAC C5.sumn 0 2
+drain_to MIB2 C5.sump 0 2
 drain_to MIAR C5.sumn 0
-gate_to MIAL -3.12 C5.v2p {1}
-gate_to MIAR 3.12 C5.v2p {0}
-gate_to MIB -1.48 C5.v2n
-gate_to MIB 1.48 C5.v2n
-foreach {name x j} {MIAL -6.08 0 MIAR 6.08 1} {
+gate_to MIAL -7.72 C5.v2p {1}
+gate_to MIB1 -6.08 C5.v2n
+gate_to MIB1 -3.12 C5.v2n
+gate_to MIAC -1.48 C5.v2p
+gate_to MIAC 1.48 C5.v2p
+gate_to MIB2 3.12 C5.v2n
+gate_to MIB2 6.08 C5.v2n
+gate_to MIAR 7.72 C5.v2p {0}
+foreach {name x j} {MIAL -10.68 0 MIAR 10.68 1} {
     gate_bar $name $x [list $j]
     cut 1 $x [band_y $name]
-    draw m2 [expr {$x - 0.1}] [band_y $name] [expr {$x + 0.1}] 43.85
-    cut 1 $x 43.85
+    draw m2 [expr {$x - 0.1}] [band_y $name] [expr {$x + 0.1}] 48.35
+    cut 1 $x 48.35
 }
-tie_to -5.04 43.85 C6.sa
-tie_to 0 43.85 C6.sb
-tie_to 5.04 43.85 C6.sa
+tie_to -9.64 48.35 C6.sa
+tie_to -5.2 48.35 C6.sb
+tie_to 0 48.35 C6.sa
+tie_to 5.2 48.35 C6.sb
+tie_to 9.64 48.35 C6.sa
 
 # Degeneration under the tails' channel
 set degeneration [lindex [dict get $sizes RDEG] 2]
-place_res RDEG 0 47.05 $degeneration
+place_res RDEG 0 51.55 $degeneration
 foreach {sign track} {-1 C6.sa 1 C6.sb} {
     set x [head_x 0 $degeneration $sign]
-    to_track $x 47.05 $track
+    to_track $x 51.55 $track
 }
 
 # PMOS tails and bias
-place_mos MIP -6.655 55.75 bottom
-place_mos MP1 -4.29 54.0 bottom
-place_mos MTA -1.5 52.8 bottom
-place_mos MTB 1.5 52.8 bottom
-place_mos MP2 4.29 54.0 bottom
-place_mos MPOFF 6.655 55.75 bottom
-source_to MIP 56.3 57.1 {1}
-source_to MP1 56.3 57.1 {1}
-source_to MTA 56.3 57.1 {0}
-source_to MTB 56.3 57.1 {1}
-source_to MP2 56.3 57.1 {0}
-source_to MPOFF 56.3 57.1 {0}
+place_mos MIP -7.6 62.55 bottom
+place_mos MP1 -5.2 60.8 bottom
+place_mos MTA -2.0 58.8 bottom
+place_mos MTB 2.0 58.8 bottom
+place_mos MP2 5.2 60.8 bottom
+place_mos MPOFF 7.6 62.55 bottom
+place_mos MP3 10.3 60.8 bottom
+source_to MIP 63.1 63.9 {1}
+source_to MP1 63.1 63.9 {1}
+source_to MTA 63.1 63.9 {0 2}
+source_to MTB 63.1 63.9 {0 2}
+source_to MP2 63.1 63.9 {0}
+source_to MPOFF 63.1 63.9 {0}
+source_to MP3 63.1 63.9 {0}
 drain_to MIP C6.pdb 0
 drain_to MP1 C6.pb 0
 drain_to MTA C6.sa 1
-drain_to MTB C6.sb 0
+drain_to MTB C6.sb 1
 drain_to MP2 C6.vcas 1
 drain_to MPOFF C6.pb 1
-gate_to MIP -7.51 C6.pd
-gate_to MP1 -5.58 C6.pb
-gate_to MTA -2.79 C6.pb
-gate_to MTB 2.79 C6.pb
-gate_to MP2 5.58 C6.pb
-gate_to MPOFF 7.51 C6.pdb
+drain_to MP3 C6.sbias 1
+gate_to MIP -8.455 C6.pd
+gate_to MP1 -6.49 C6.pb
+gate_to MTA -0.3 C6.pb
+gate_to MTB 0.3 C6.pb
+gate_to MP2 6.49 C6.pb
+gate_to MPOFF 8.455 C6.pdb
+gate_to MP3 11.59 C6.pb
 
 # Resistor bank, loads nearest the core
 set load [lindex [dict get $sizes RLP] 2]
@@ -470,6 +499,9 @@ head_to 0 -5.5 $load -1 -15.6
 head_to 0 -5.5 $load 1 16.4
 head_to 0 -6.8 $segment -1 -13.0
 head_to 0 -9.4 $segment 1 17.2
+# The last head lies next to the vss riser, so its metal3 is padded to the
+# minimum area
+draw m3 16.9 -9.55 17.7 -9.25
 set x [head_x 0 $segment 1]
 draw m2 [expr {$x - 0.18}] -8.1 [expr {$x + 0.18}] -6.8
 set x [head_x 0 $middle -1]
@@ -485,6 +517,7 @@ riser 0 C1.clkb C3.clkb
 riser -10.0 C5.pb C6.pb
 riser 10.0 C5.pdb C6.pdb
 riser -11.0 C5.pd C6.pd
+riser 12.5 C5.sbias C6.sbias
 set tracks(bank.cbot) -6.8
 riser -13.0 bank.cbot C3.cbot
 
@@ -495,12 +528,12 @@ foreach {x net lowest} {-16.4 sp -1.6 -14.8 mp -2.9 14.8 mn -4.2 16.4 sn -5.5} {
 }
 
 # Supply risers
-draw m4 -15.75 -5.5 -15.45 56.7
-draw m4 15.45 -2.9 15.75 56.7
-via_stack -15.6 56.7
-via_stack 15.6 56.7
-draw m4 -17.35 0.375 -17.05 46.0
-draw m4 17.05 -9.4 17.35 46.0
+draw m4 -15.75 -5.5 -15.45 63.5
+draw m4 15.45 -2.9 15.75 63.5
+via_stack -15.6 63.5
+via_stack 15.6 63.5
+draw m4 -17.35 0.375 -17.05 50.5
+draw m4 17.05 -9.4 17.35 50.5
 foreach x {-17.2 17.2} {
     via_stack $x 0.375
     via_stack $x 30.4
@@ -547,7 +580,7 @@ foreach {track x} {
 } {
     pin [lindex [split $track .] 1] m3 $x $tracks($track)
 }
-pin vdd m1 -17.7 56.7
+pin vdd m1 -17.7 63.5
 pin vss m1 -17.7 0.375
 
 select top cell
