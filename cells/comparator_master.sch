@@ -137,18 +137,18 @@ C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RLN w=0.5u l=25u m=1 b=0 model=rppd body
 C {lab_pin.sym} 0 970 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1030 0 0 {name=l76 sig_type=std_logic lab=mn}
 T {13 k: tracking tau near 0.3 ns} 60 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=ML1 w=4u l=0.35u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=ML1 w=2u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 970 0 1 {name=l77 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 400 1000 0 0 {name=l78 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 440 1030 0 1 {name=l79 sig_type=std_logic lab=lt}
 C {lab_pin.sym} 440 1000 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {latch, area for offset within the regeneration limit} 480 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1000 0 0 {name=ML2 w=4u l=0.35u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch, small: its load slows the recovery of mp and mn} 480 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1000 0 0 {name=ML2 w=2u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 970 0 1 {name=l81 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 820 1000 0 0 {name=l82 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 860 1030 0 1 {name=l83 sig_type=std_logic lab=lt}
 C {lab_pin.sym} 860 1000 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {latch, area for offset within the regeneration limit} 900 930 0 0 0.2 0.2 {}
+T {latch, small: its load slows the recovery of mp and mn} 900 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1000 0 0 {name=MLT w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 970 0 1 {name=l85 sig_type=std_logic lab=lt}
 C {lab_pin.sym} 1240 1000 0 0 {name=l86 sig_type=std_logic lab=clk}

@@ -22,8 +22,8 @@ set sizes {
     MSN   {nmos 23.2 3 4}
     MCP   {nmos 4 0.5 2}
     MCN   {nmos 4 0.5 2}
-    ML1   {nmos 4 0.35 2}
-    ML2   {nmos 4 0.35 2}
+    ML1   {nmos 2 0.25 2}
+    ML2   {nmos 2 0.25 2}
     MLT   {nmos 2 0.13 2}
     MLS   {nmos 30 1 15}
     ME1   {nmos 1 0.5 1}
@@ -310,8 +310,8 @@ gate_to MS1 4.11 C2.mp
 # Master cascodes, ELD pair and latch, mirrored
 place_mos MCP -6.28 18.4 bottom
 place_mos ME1 -3.64 17.9 bottom
-place_mos ML1 -1.33 18.4 bottom
-place_mos ML2 1.33 18.4 bottom
+place_mos ML1 -1.33 17.9 bottom
+place_mos ML2 1.33 17.9 bottom
 place_mos ME2 3.64 17.9 bottom
 place_mos MCN 6.28 18.4 bottom
 place_mos MCB 8.84 19.4 bottom
@@ -333,14 +333,14 @@ source_to MCP 19.6 19.9 {0 2}
 source_to MCN 19.6 19.9 {0 2}
 source_to ME1 18.6 18.9 {1}
 source_to ME2 18.6 18.9 {0}
-source_to ML1 19.6 19.9 {0 2} -2.09 2.09
-source_to ML2 19.6 19.9 {0 2} -2.09 2.09
+source_to ML1 18.6 18.9 {0 2} -2.09 2.09
+source_to ML2 18.6 18.9 {0 2} -2.09 2.09
 source_to MCB 21.6 21.9 {1}
 tie_to -6.28 19.75 C3.sump
 tie_to 6.28 19.75 C3.sumn
 tie_to -3.2 18.75 C3.et
 tie_to 3.2 18.75 C3.et
-tie_to 0 19.75 C3.lt
+tie_to 0 18.75 C3.lt
 tie_to 9.28 21.75 C3.cbot
 
 # Master latch and ELD tails

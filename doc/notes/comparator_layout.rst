@@ -15,8 +15,8 @@ copies each resistor's pSD onto that layer before the GDS is used.
 
 Floorplan
 ---------
-The cell is 35.8 um wide and 67.3 um tall (2408 um2). Devices stand in rows
-that are mirrored about x = 0, and the channels between the rows carry the
+The cell is 44.2 um wide and 74.1 um tall (3273 um2). Devices stand in rows
+that are mirrored about x = 0, apart from the bias devices at the ends, and the channels between the rows carry the
 nets. Metal1 stays in the devices and the rails, Metal2 runs vertically from a
 pin to its channel, Metal3 runs along each channel and Metal4 carries a net
 from one channel to another.
@@ -38,19 +38,25 @@ from one channel to another.
    * - Master tails
      - MET, MES, MLS (15 fingers), MLT, under the middle vss rail
    * - Master sinks and bias
-     - MN1, MB, MSP | MSN, MBOFF, MIN
+     - MN1, MB, MSP | MSN, MBOFF, MIN, MSOFF, MBS
    * - v2 pair
-     - dummy, A | B, B | A, dummy
+     - dummy, A | B, B | A, A | B, B | A, dummy
    * - Degeneration
      - RDEG, along x under the channel of sa and sb
    * - PMOS tails and bias
-     - MIP, MP1, MTA | MTB, MP2, MPOFF, under the vdd rail
+     - MIP, MP1, MTA | MTB, MP2, MPOFF, MP3, under the vdd rail
 
-The v2 pair is a common-centroid A B B A row with a dummy at each end, A being
-MIA and B being MIB, one 2 um finger each. Each unit sits in its own n-well,
-tied to its source as the schematic's body is, so the three wells are 1.92 um
-apart (NW.b1 asks for 1.8 um). Each dummy has its gate, drain and source on
-sa, and LVS drops it.
+The v2 pair is a common-centroid A B B A A B B A row with a dummy at each
+end, A being MIA and B being MIB, four 2 um fingers each. Each group of
+fingers on one source sits in its own n-well, tied to its source as the
+schematic's body is, so the five wells are 1.92 um apart (NW.b1 asks for
+1.8 um). Each dummy has its gate, drain and source on sa, and LVS drops it.
+
+The sinks MSP and MSN are four 5.8 um fingers at L = 3 um each, which makes
+their row 3.8 um taller than the other rows. Their gates are on sbias, the
+diode MBS of the same length, which MP3 feeds from pb. The sink drains are
+placed between the drains of the v2 pair, because a sink drain under a pair
+drain of the other summing node would overlap it on Metal2.
 
 The loads sit in the bank under the lower vss rail, nearest the core, and
 Metal4 risers take mp, mn, sp and sn up to their tracks. A vdd riser runs
@@ -157,13 +163,41 @@ made mn's riser cross the head of sn, and the tt offset went from -0.3 mV to
 -2.5 mV (same fixtures in both runs). The risers start at their own heads
 again.
 
-Open: the schematic's wire loads
+Wire loads of the schematic
+---------------------------
+LVS refuses ideal elements, so the estimated wire loads (cparasitic) came out
+of ``cells/comparator_master.sch`` and ``cells/comparator_slave.sch`` when the
+block was drawn. The extraction now carries the real wiring.
+
+Long sinks starved the cascodes
+-------------------------------
+The first trial of L = 3 um sinks mirrored them from MB, which is 1 um long.
+The ratio between the two lengths moved by about 20% over the corners, and at
+fast_hot the sinks carried less than the tails and the feed-forward stage
+together, so the cascodes had no current and the summing nodes rose to
+0.9 V (operating point of the schematic). The sinks now have their own diode
+MBS at their length, fed with 5 uA by MP3 from pb, so they follow the tails,
+and the cascode current was 10 uA at all three corners in the same trial.
+
+Shorts in the redrawn pair and tail rows
+----------------------------------------
+The first extraction after the redraw found three shorts. A drain of MSN ran
+up to sumn under a drain of MIB2 that ran down to sump, and the two Metal2
+stubs overlapped, so the sinks were moved to place their drains between those
+of the pair. The gate vias of MTA and MTB dropped to pb through the Metal2 of
+the degeneration resistor's heads, which joined pb to sa and sb, so they were
+moved to the axis. The taps of MIB1 and MIB2 up to sb met the same heads'
+stubs down to sa, so they were moved 0.6 um outward. One Metal3 piece between
+the last RCB head and the vss riser was below the minimum area (M3.d) and is
+padded.
+
+A larger latch cancelled the ELD
 --------------------------------
-LVS refuses the comparator's schematic while it holds the estimated wire
-loads (cparasitic), because no layout can draw an ideal element. They are
-CMP, CMN, CSP and CSN in ``cells/comparator_master.sch`` and CSP and CSN in
-``cells/comparator_slave.sch``, and they must come out now that the block is
-drawn. Until then ``signoff run signoff/comparator.toml`` fails ``lvs``, and
-``faults`` as well, because the planted layout fault needs an LVS that passes
-without it. Against a copy of the netlist without those six lines, LVS
-matches and catches the planted fault (``tests/faults/eld_drains_crossed.patch``).
+ML1 and ML2 at 4/0.35 um in place of 2/0.25 um would have cut the master
+latch's share of the offset at v2 by about 40%, and kept the regeneration at
+0.68 ns at slow_cold on the schematic. On the extracted comparator, however,
+the two conditional trip points in ``cmp_offset`` lay only 0.2 to 1.4 mV
+apart at tt (three samples). The larger gates load mp and mn, which then
+recover more slowly through their 13 kohm loads while CLK is low, so part of
+the previous decision is still on them at the next edge and cancels the ELD
+current. The latch is back at 2/0.25 um.
