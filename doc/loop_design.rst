@@ -111,33 +111,70 @@ offset limit, reaches v2 multiplied by the feed-forward weight g, and the
 ``modulator_offset`` run shows its whole effect in the loop at slow_cold, where
 g is largest.
 
-The budget at tt and slow_cold, in mV at v2. The linear range and the
-comparator offset come from the schematic comparator (``cmp_range`` and 12
-samples of ``cmp_offset`` at tt), the rest from the extracted comparator in
-the loop (``modulator`` at tt and ``modulator_offset`` at slow_cold), all before
-the DAC rework:
+The master pair now has gm_m of about 150 uS (20 uA tails, 4 kohm of
+degeneration, 8 um per side), its summing-node sinks are 3 um long on a diode
+of their own length, and C2 is two halves of 7.8 pF
+(doc/notes/comparator_layout.rst). The comparator draws about 30 uA more at
+tt than before (operating point of the schematic). The budget at tt and
+slow_cold, in mV at v2, every figure from the extracted comparator:
 
-=============================================  ======  =========
-term                                           tt      slow_cold
-=============================================  ======  =========
-v2 peak at ±70% FS                             33.9    not run
-4 mV at v1 times g                             26.4    26 (mean shift)
-comparator and ff_gm offset, 3 sigma           about 33  not run
-sum                                            about 93
-v2 peak at +70% FS with the 4 mV offset                81.6
-linear range                                   105     85
-=============================================  ======  =========
+=============================================  ==========  =========
+term                                           tt          slow_cold
+=============================================  ==========  =========
+v2 peak at ±70% FS                             about 12    not run
+4 mV at v1 times g                             11.4        12.4
+comparator and ff_gm offset, 3 sigma           19.1        not run
+sum                                            about 45
+v2 peak at +70% FS with the 4 mV offset                    MODOFF
+linear range                                   95          85
+=============================================  ==========  =========
 
-The budget does not fit. The comparator's offset referred to v2 is the
-largest term, and half of it is the master latch's offset over a
-preamplifier gain of only 0.23, the other half the summing-node sinks'
-current mismatch over gm_m of 65 uS. Both fall as gm_m rises. A master pair
-of twice the transconductance (twice the width and tail current, half the
-degeneration, the sinks widened by the added tail current) doubles the
-preamplifier gain to 0.45 and keeps the linear range (95 and 85 mV at tt and
-slow_cold), and in a schematic trial it gave about 20 mV at 3 sigma. It halves
-Uv, so the feed-forward weight g and the signal at v2 halve with it, and A is
-unchanged, while B doubles unless C2 is doubled too. The sum would then be
-about 17 + 13 + 20 = 50 mV against 85 mV. This change and the comparator's
-layout to match are the next step, and the rows ``cmp_offset_v2`` and
-``v2_peak_gmc_offset`` stay listed in signoff/pending until then.
+The runs are these:
+
+- Linear range: ``signoff sim signoff/skashunt.toml cmp_range --corner
+  tt,slow_cold,fast_hot -j 3`` (100 mV at fast_hot).
+- Comparator offset: ``signoff sim signoff/skashunt.toml cmp_offset --corner
+  tt --samples 30 -j 3``. The 30 samples lie from -7.9 to +16.4 mV, with a
+  mean of +1.9 mV and a sigma of 6.38 mV, so the 3-sigma band is -17.2 to
+  +21.0 mV.
+- g: ``signoff sim signoff/skashunt.toml loop_weights`` at each corner
+  (2.84, 3.09 and 2.58 at tt, slow_cold and fast_hot).
+- v2 peak at tt: the earlier ``modulator`` figure of 33.9 mV scaled by the
+  ratio of C2 (2.8 pF to 7.8 pF), an estimate and not a run.
+- v2 peak with the offset: MODRUN
+
+The budget does not fit. The sum stays well inside the linear range at tt,
+but the comparator's offset misses its own row, 19.1 mV at 3 sigma (21.0 mV
+on the positive side) against ±12 mV, so ``cmp_offset_v2`` stays open. It was
+about 33 mV before (12 schematic samples).
+
+Trial decks of the schematic comparator, with mismatch on one group of
+devices at a time, split the sigma at v2 as follows: the master latch about
+5.8 mV, the sinks 2 to 3 mV, the v2 pair about 1.6 mV, the feed-forward
+stage about 1.2 mV, and the cascodes and loads about 0.6 mV together. The
+sinks' share fell from about 10 mV. The latch's share did not fall with
+gm_m, because its offset reaches v2 through a gain of only about 1.3 (a 10 mV
+threshold step on ML1 moved the offset at v2 by 7.5 mV), well below gm_m RL.
+A latch of twice the gate area would cut that share by about 40%, but on the
+extracted comparator it cancelled the ELD (doc/notes/comparator_layout.rst),
+and a gm_m above about 160 uS takes the linear range below 80 mV at slow_cold
+(75 mV at 180 uS in a trial). The row therefore needs the latch's offset
+removed in another way, for example by a trim or a gain stage before the
+latch.
+
+With the trip points now at about ±4.9 mV in ``loop_weights`` at tt (±15.4 mV
+before), the weights over their design values are as follows:
+
+=========  ======  ======  ======  ===========
+corner     g       fu      a_rel   b_rel
+=========  ======  ======  ======  ===========
+tt         2.84    38.4    0.76    0.98
+slow_cold  3.09    37.0    0.78    0.89
+fast_hot   2.58    37.8    0.89    1.26
+=========  ======  ======  ======  ===========
+
+fu is the Gm-C unity-gain frequency in MHz with its real load. The trip
+points moved in by a factor of 3.0 to 3.6 against about 2.3 in gm_m, so C2
+was scaled by 2.8 to hold b_rel, and a_rel came inside its ±30% as well.
+b_rel at fast_hot has only 3% of margin left. A C2 about 10% larger would
+centre the three corners, and has not been run.

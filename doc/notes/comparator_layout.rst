@@ -89,10 +89,10 @@ estimated.
 
 Results
 -------
-The extracted rows come from ``signoff run signoff/comparator.toml``. The
-schematic rows come from ``signoff sim`` of the same bench with
-``--schematic`` and the same bias generator, clock generator and feed-forward
-stage.
+The rows come from ``signoff run signoff/comparator.toml`` (SIGNOFF PASS) on
+the extracted comparator with the master pair at about 150 uS. The rows of
+the previous layout (pair at 65 uS) are kept for comparison. The schematic
+was not simulated in this bench for the current design.
 
 .. list-table::
    :header-rows: 1
@@ -101,28 +101,28 @@ stage.
      - tt
      - slow_cold
      - fast_hot
-   * - Regeneration, extracted (limit 1.5 ns)
+   * - Regeneration (limit 1.5 ns)
+     - 0.717 ns
+     - 0.841 ns
+     - 0.797 ns
+   * - Trip points at v2
+     - +4.0, -4.4 mV
+     - +3.5, -3.7 mV
+     - +3.3, -3.9 mV
+   * - Regeneration, previous layout
      - 0.813 ns
      - 0.947 ns
      - 0.919 ns
-   * - Regeneration, schematic
-     - 0.503 ns
-     - 0.595 ns
-     - 0.568 ns
-   * - Trip points at v2, extracted
+   * - Trip points at v2, previous layout
      - +13.7, -14.3 mV
      - +11.1, -10.6 mV
      - +14.6, -15.6 mV
-   * - Trip points at v2, schematic
-     - +/-11.7 mV
-     - +/-9.1 mV
-     - +/-12.6 mV
 
-The extracted trip points lie about 20% further out than the schematic's, so
-the drawn comparator has a stronger effective ELD weight than the schematic.
-DRC finds no violation in the kit's KLayout deck. Wiring capacitance is
-204.3 fF. LVS matches 38 devices and 14 ports once the schematic has no wire
-loads (see the last note).
+The trip points moved in by a factor of 3.0 to 4.2, more than the factor of
+about 2.3 in gm_m, so the effective ELD weight at v2 is smaller than gm_m
+alone predicts. DRC finds no violation in the kit's KLayout deck, LVS
+matches, and the planted fault (``tests/faults/eld_drains_crossed.patch``)
+is caught. Wiring capacitance is 247.8 fF.
 
 Labels on the wrong metal
 -------------------------
