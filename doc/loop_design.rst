@@ -114,8 +114,8 @@ g is largest.
 The master pair now has gm_m of about 150 uS (20 uA tails, 4 kohm of
 degeneration, 8 um per side), its summing-node sinks are 3 um long on a diode
 of their own length, and C2 is two halves of 7.8 pF
-(doc/notes/comparator_layout.rst). The comparator draws about 30 uA more at
-tt than before (operating point of the schematic). The budget at tt and
+(doc/notes/comparator_layout.rst). The comparator draws 30.6 uA more at tt
+than before (operating point of the schematic, clocks low). The budget at tt and
 slow_cold, in mV at v2, every figure from the extracted comparator:
 
 =============================================  ==========  =========
@@ -125,7 +125,7 @@ v2 peak at ±70% FS                             about 12    not run
 4 mV at v1 times g                             11.4        12.4
 comparator and ff_gm offset, 3 sigma           19.1        not run
 sum                                            about 45
-v2 peak at +70% FS with the 4 mV offset                    MODOFF
+v2 peak at ±70% FS with the 4 mV offset                    20.0
 linear range                                   95          85
 =============================================  ==========  =========
 
@@ -141,10 +141,15 @@ The runs are these:
   (2.84, 3.09 and 2.58 at tt, slow_cold and fast_hot).
 - v2 peak at tt: the earlier ``modulator`` figure of 33.9 mV scaled by the
   ratio of C2 (2.8 pF to 7.8 pF), an estimate and not a run.
-- v2 peak with the offset: MODRUN
+- v2 peak with the offset: ``signoff sim signoff/skashunt.toml
+  modulator_offset --corner slow_cold``. v2 peaks at 20.0 mV (81.6 mV
+  before), its mean sits at +16.8 and +4.7 mV at +70% and -70% FS, and the
+  span is 141.52% FS (row 137.5 to 142.5% FS).
 
 The budget does not fit. The sum stays well inside the linear range at tt,
-but the comparator's offset misses its own row, 19.1 mV at 3 sigma (21.0 mV
+and at slow_cold the peak with the offset plus the comparator's 21.0 mV is
+41 mV against 85 mV, so ``v2_peak_gmc_offset`` is met. The comparator's
+offset, however, misses its own row, 19.1 mV at 3 sigma (21.0 mV
 on the positive side) against ±12 mV, so ``cmp_offset_v2`` stays open. It was
 about 33 mV before (12 schematic samples).
 
