@@ -116,7 +116,8 @@ degeneration, 8 um per side), its summing-node sinks are 3 um long on a diode
 of their own length, and C2 is two halves of 7.8 pF
 (doc/notes/comparator_layout.rst). The comparator draws 30.6 uA more at tt
 than before (operating point of the schematic, clocks low). The budget at tt and
-slow_cold, in mV at v2, every figure from the extracted comparator:
+slow_cold, in mV at v2, from the extracted comparator but for the estimate
+named below:
 
 =============================================  ==========  =========
 term                                           tt          slow_cold
@@ -124,7 +125,7 @@ term                                           tt          slow_cold
 v2 peak at ±70% FS                             about 12    not run
 4 mV at v1 times g                             11.4        12.4
 comparator and ff_gm offset, 3 sigma           19.1        not run
-sum                                            about 45
+sum, with the offset's mean                    about 44
 v2 peak at ±70% FS with the 4 mV offset                    20.0
 linear range                                   95          85
 =============================================  ==========  =========
