@@ -208,14 +208,14 @@ C {lab_pin.sym} 1180 1250 0 0 {name=l124 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1220 1280 0 0 {name=l125 sig_type=std_logic lab=v2p}
 C {lab_pin.sym} 1220 1250 0 0 {name=l126 sig_type=std_logic lab=vdd}
 T {cascode, wide for headroom} 1230 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 1250 0 0 {name=C3 model=cap_cmim w=72.5u l=72.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 1250 0 0 {name=C3 model=cap_cmim w=43.3u l=43.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1220 0 0 {name=l127 sig_type=std_logic lab=v2p}
 C {lab_pin.sym} 1500 1280 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {C2 as two grounded halves, 7.8 pF, scaled with the ELD trip points} 1530 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=C4 model=cap_cmim w=72.5u l=72.5u m=1 spiceprefix=X}
+T {C2's grounded half, 2.8 pF, the common-mode load the CMFB is set for} 1530 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=C4 model=cap_cmim w=43.3u l=43.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l129 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 0 1530 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {C2 as two grounded halves, 7.8 pF, scaled with the ELD trip points} 30 1540 0 0 0.2 0.2 {}
+T {C2's grounded half, 2.8 pF, the common-mode load the CMFB is set for} 30 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1470 0 0 {name=l131 sig_type=std_logic lab=v2p}
 C {lab_pin.sym} 280 1500 0 0 {name=l132 sig_type=std_logic lab=reset}
@@ -328,3 +328,7 @@ T {5 kohm, matches R6 and R7} 630 2290 0 0 0.2 0.2 {}
 T {sense, as M30} 1530 1540 0 0 0.2 0.2 {}
 T {sense, as M30} 30 1790 0 0 0.2 0.2 {}
 T {sense, as M30} 330 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 2500 0 0 {name=C9 model=cap_cmim w=44.3u l=44.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 2470 0 0 {name=l210 sig_type=std_logic lab=v2p}
+C {lab_pin.sym} 900 2530 0 0 {name=l211 sig_type=std_logic lab=v2n}
+T {C2's floating part, 2.9 pF: 5.8 pF a side to the differential mode, none to the common mode} 930 2540 0 0 0.2 0.2 {}

@@ -174,14 +174,17 @@ in this project's own words.
        feed-forward weight, can take v2 beyond the master pair's linear
        range, and no bench applies it.
      - major
-     - None yet. The offset is measured and is too large (see the result).
-       A master pair of twice the transconductance with C2 doubled, which
-       halves every term that reaches v2 as a current, is the planned fix.
+     - The master pair went from about 65 uS to about 150 uS (20 uA tails,
+       4 kohm of degeneration) and its summing-node sinks to 3 um on a diode
+       of their own, with C2 scaled to hold the v2 weight and the comparator
+       redrawn (doc/loop_design.rst, v2 budget). The master latch's share,
+       about 5.8 mV sigma, did not fall with gm_m, and a larger latch
+       cancelled the ELD on the extraction.
      - ``cmp_offset``: 30 mismatch samples of the comparator with ff_gm on
        its summing nodes, offset referred to v2 from a v2 ramp through both
        trip points, row ``cmp_offset_v2`` (±12 mV at 3 sigma, the v2
-       budget's share). On the schematic at tt, 12 samples spread from -18.1 to +15.2 mV, about 11 mV sigma. Mismatch in the master latch alone gave about 8.5 mV sigma and in every other device about 10.8 mV (5 and 4 samples), most of it the summing-node sinks' current over a master pair of 65 uS. A trial with the master pair at twice its transconductance gave trip points of +6.3 and -5.3 mV and 8 samples within ±10.4 mV, about 20 mV at 3 sigma (schematic, not landed).
-     - open, listed in signoff/pending
+       budget's share). On the schematic at tt, 12 samples spread from -18.1 to +15.2 mV, about 11 mV sigma. Mismatch in the master latch alone gave about 8.5 mV sigma and in every other device about 10.8 mV (5 and 4 samples), most of it the summing-node sinks' current over a master pair of 65 uS. A trial with the master pair at twice its transconductance gave about 20 mV at 3 sigma (8 samples, schematic). With the 150 uS master pair, 30 samples at tt on the extracted comparator: mean +1.9 mV, sigma 6.38 mV, 19.1 mV at 3 sigma (21.0 mV on the positive side) against ±12 mV.
+     - open after three attempts, listed in signoff/pending with its best figure
    * - S2
      - Cac does not block a Gm-C offset within a burst, so a 4 mV offset
        appears at the feed-forward input and asks about 30 mV of v2.
@@ -190,8 +193,8 @@ in this project's own words.
      - ``modulator_offset``: the modulator bench with 4 mV of threshold
        shift on one Gm-C input device (ngspice alter of its delvto), at
        slow_cold where the feed-forward weight is largest, rows
-       ``span_gmc_offset`` and ``v2_peak_gmc_offset``. At slow_cold, with the extracted comparator and before the DAC rework: span 140.25% FS, while v2's mean moves by 26 mV and its peak reaches 81.6 mV against 68 mV.
-     - span met; v2 budget open, listed
+       ``span_gmc_offset`` and ``v2_peak_gmc_offset``. At slow_cold, with the extracted comparator and before the DAC rework: span 140.25% FS, while v2's mean moves by 26 mV and its peak reaches 81.6 mV against 68 mV. With the 150 uS master pair and C2 of 7.8 pF a side: span 141.52% FS and v2 peak 20.0 mV.
+     - done
    * - S3
      - After a long sleep the ff_gm gates sit far from their bias and
        recover with Cac's 3.6 us, so a burst after a sleep differs from one
@@ -275,7 +278,7 @@ Review of the first cut
      - The Gm-C integrator at 125 C and 1.08 V has its pole at 374 to
        590 kHz and its unity-gain frequency 30% low.
      - major
-     - Folding level set by a replica at the cascodes' density, a cascode on the bias mirror, C2 2 x 2.8 pF.
+     - Folding level set by a replica at the cascodes' density, a cascode on the bias mirror. C2 is now two grounded halves of 2.8 pF and a floating part between v2p and v2n (doc/notes/gmc_integrator.rst); the figures in this row are from before the floating part.
      - ``gmc_ac``: pole 143 to 281 kHz at every corner and crossing; unity-gain frequency within ±10% of tt at five of nine, 62 to 131 MHz at four crossings.
      - pole done; unity-gain spread open, listed
    * - R8
@@ -288,11 +291,13 @@ Review of the first cut
      - The ELD weight is a fixed current over gm_m and does not track the
        feed-forward and v2 weights.
      - major
-     - None yet. The tolerance is stated in the loop design (±30% on A/e
-       and B/e) and the weights are measured.
+     - The tolerance is stated in the loop design (±30% on A/e and B/e)
+       and the weights are measured. The 150 uS master pair moved A inside
+       it at the locked corners. A feed-forward stage that tracks the ELD
+       over the crossings is not built (doc/loop_design.rst).
      - ``loop_weights``: A and B over their design values from block
-       simulations at each corner and crossing. With the extracted comparator and the reworked DAC: A 0.56, 0.61 and 0.57 and B 0.84, 0.82 and 0.92 times their design values at tt, slow_cold and fast_hot. ``ff_op`` at the six crossings gives Gff from 0.30 to 0.56 mS, a spread that A follows.
-     - open, listed in signoff/pending
+       simulations at each corner and crossing. With the extracted comparator and the reworked DAC: A 0.56, 0.61 and 0.57 and B 0.84, 0.82 and 0.92 times their design values at tt, slow_cold and fast_hot. ``ff_op`` at the six crossings gives Gff from 0.30 to 0.56 mS, a spread that A follows. With the 150 uS master pair: A 0.76, 0.78 and 0.89 (rows met) and B 0.89, 0.81 and 1.14 at tt, slow_cold and fast_hot; not run at the crossings.
+     - locked corners met; crossings open, listed
    * - R10
      - ``dac_noise`` finds no operating point at ss, -40 C, bcs.
      - minor

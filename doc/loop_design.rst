@@ -50,12 +50,14 @@ feed-forward             Gff / gm_m = A Uv / q1           9.1
 Gm-C rate                wu = (B/2) Uv / (q1 T)           5.9e8 rad/s (94 MHz)
 =======================  ===============================  ==========================
 
-Uv is set by the comparator. The master's v2 pair has gm_m of about 65 uS and
-its ELD current of 0.76 uA places the two trip points at ±11.7 mV on the
+Uv is set by the comparator. The first master pair had gm_m of about 65 uS,
+and its ELD current of 0.76 uA placed the two trip points at ±11.7 mV on the
 schematic and at +13.7 and -14.3 mV on the extracted comparator (``comparator``
-bench, tt), so Uv = 14 / 0.775 = 18 mV with the layout. The feed-forward
-transconductor gives 0.43 mS (``ff_op``, schematic, tt), and the Gm-C
-integrator's C2 gives 93 MHz (``gmc_ac``, schematic, tt).
+bench, tt), so Uv was 14 / 0.775 = 18 mV with the layout. The master pair now
+has about 150 uS for a smaller offset at v2 (see the v2 budget below), and the
+extracted comparator's trip points are +4.0 and -4.4 mV at tt, so Uv is about
+5.4 mV. The feed-forward transconductor gives 0.43 mS (``ff_op``, schematic,
+tt), and C2 was scaled with Uv to hold the v2 weight.
 
 Uv is a compromise. A larger Uv asks more Gff of the feed-forward stage for
 the same gm_m. A smaller Uv lets the master latch's offset, referred to v2
@@ -113,8 +115,9 @@ g is largest.
 
 The master pair now has gm_m of about 150 uS (20 uA tails, 4 kohm of
 degeneration, 8 um per side), its summing-node sinks are 3 um long on a diode
-of their own length, and C2 is two halves of 7.8 pF
-(doc/notes/comparator_layout.rst). The comparator draws 30.6 uA more at tt
+of their own length (doc/notes/comparator_layout.rst), and C2 is 8.6 pF a side
+for the differential mode, made of two grounded halves of 2.8 pF and a
+floating 2.9 pF (doc/notes/gmc_integrator.rst). The comparator draws 30.6 uA more at tt
 than before (operating point of the schematic, clocks low). The budget at tt and
 slow_cold, in mV at v2, from the extracted comparator but for the estimate
 named below:
@@ -143,7 +146,8 @@ The runs are these:
 - v2 peak at tt: the earlier ``modulator`` figure of 33.9 mV scaled by the
   ratio of C2 (2.8 pF to 7.8 pF), an estimate and not a run.
 - v2 peak with the offset: ``signoff sim signoff/skashunt.toml
-  modulator_offset --corner slow_cold``. v2 peaks at 20.0 mV (81.6 mV
+  modulator_offset --corner slow_cold``, with C2 then 7.8 pF as two grounded
+  halves. v2 peaks at 20.0 mV (81.6 mV
   before), its mean sits at +16.8 and +4.7 mV at +70% and -70% FS, and the
   span is 141.52% FS (row 137.5 to 142.5% FS).
 
@@ -169,18 +173,50 @@ removed in another way, for example by a trim or a gain stage before the
 latch.
 
 With the trip points now at about ±4.9 mV in ``loop_weights`` at tt (±15.4 mV
-before), the weights over their design values are as follows:
+before), the weights over their design values are as follows, with C2 at
+7.8 pF a side (first row of each corner) and at 8.6 pF a side, the present
+design (second row). The runs are ``signoff sim signoff/skashunt.toml
+loop_weights --corner tt,slow_cold,fast_hot`` with the extracted comparator.
 
-=========  ======  ======  ======  ===========
-corner     g       fu      a_rel   b_rel
-=========  ======  ======  ======  ===========
-tt         2.84    38.4    0.76    0.98
-slow_cold  3.09    37.0    0.78    0.89
-fast_hot   2.58    37.8    0.89    1.26
-=========  ======  ======  ======  ===========
+=========  ======  ======  ======  ======  ======
+corner     C2      g       fu      a_rel   b_rel
+=========  ======  ======  ======  ======  ======
+tt         7.8     2.84    38.3    0.76    0.98
+tt         8.6     2.84    34.8    0.76    0.89
+slow_cold  7.8     3.09    37.0    0.78    0.89
+slow_cold  8.6     3.09    33.6    0.78    0.81
+fast_hot   7.8     2.58    37.8    0.89    1.26
+fast_hot   8.6     2.58    34.3    0.89    1.14
+=========  ======  ======  ======  ======  ======
 
-fu is the Gm-C unity-gain frequency in MHz with its real load. The trip
-points moved in by a factor of 3.0 to 3.6 against about 2.3 in gm_m, so C2
-was scaled by 2.8 to hold b_rel, and a_rel came inside its ±30% as well.
-b_rel at fast_hot has only 3% of margin left. A C2 about 10% larger would
-centre the three corners, and has not been run.
+C2 is in pF a side for the differential mode and fu is the Gm-C unity-gain
+frequency in MHz with its real load. The trip points moved in by a factor of
+3.0 to 3.6 against about 2.3 in gm_m, so C2 was scaled by 2.8 to hold b_rel,
+and a_rel came inside its ±30% as well. At 7.8 pF b_rel at fast_hot kept only
+3% of margin, so C2 went to 8.6 pF a side, which centres the three corners.
+
+Feed-forward weight over the crossings
+--------------------------------------
+
+q1 scales with the DAC current, and both the DAC current and the ELD current
+are copies of iref, so A follows Gff over the MIM capacitance at v1 and not
+Gff over the ELD current. The ff_gm pair works in weak inversion with light
+degeneration, so Gff follows 1/T (0.30 to 0.56 mS over the crossings,
+doc/crossings.rst) while the capacitance does not. A Gff set by rppd alone
+would not track either, because rppd and MIM both rise at wcs and fall at
+bcs, so their product moves A by -17% to +23% at the passive corners (a
+calculation from the kit's corner values, outside the project's runs).
+
+A feed-forward stage of 0.66 mS was tried on the earlier comparator (65 uS
+master pair): a 240/0.5 um pair at 48 uA a side, 770 ohm of degeneration, and
+the surplus current taken out behind PMOS cascodes so that the summing nodes
+keep their 20 uA. With it, ``loop_weights`` gave a_rel of 0.85, 0.92 and 0.92
+at tt, slow_cold and fast_hot, and 0.66 to 1.20 at the six crossings, where
+ff_cold_hi_wcs missed with 0.66 because its ELD trip point is large against
+a small q1 (ff_gm schematic, extracted comparator of that time). It drew
+56 uA more at tt. The faster master pair then brought a_rel to 0.76 to 0.89
+at the locked corners by itself, and both together would put A near or above
+1.3 at fast_hot (an estimate from the two sets of figures, not a run), so the
+trial was not taken. The weight over the crossings with the present design
+has not been run and stays listed in signoff/pending.
+

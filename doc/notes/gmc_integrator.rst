@@ -12,7 +12,10 @@ tails of 1 um length, with 100 ohm of rppd between the sources (gm R about
 0.27 at tt). It folds into NMOS sinks of 145 uA (174/1.5 um) and NMOS
 cascodes of 20 uA (48/1 um) up to v2. The PMOS loads (12/0.75 um) sit on 5
 kohm of rppd each, below PMOS cascodes of 24/0.5 um. C2 is two grounded
-halves of 2.8 pF, which put the unity-gain frequency at 94.5 MHz at tt. The
+halves of 2.8 pF and a floating 2.9 pF between v2p and v2n, so that the
+differential mode sees 8.6 pF a side and the common mode only the grounded
+2.8 pF. Before the floating part was added, the two halves alone put the
+unity-gain frequency at 94.5 MHz at tt. The
 block draws 360 uA at tt (``gmc_op``), where the first cut drew 235 uA.
 
 Every current comes from the 10 uA of ``bias`` through the block's own
@@ -316,3 +319,23 @@ which failed, and one of the three noise runs aborted. The deck keeps
 ``dac_noise``'s nodesets without that option, and the DAC's noise run takes
 the data gate's source ``vdpd``, which has an AC value, as its input, because
 a noise run whose input source has no AC value did not converge.
+
+C2 scaled for the faster comparator
+-----------------------------------
+When the comparator's master pair went to about 150 uS, its trip points at v2
+fell by about three times, and C2 had to grow by 2.8 to hold the v2 weight
+(doc/loop_design.rst). Two grounded halves of 7.8 pF did that, but they also
+loaded the common mode 2.8 times more. The CMFB loop's unity gain fell to 3.9
+to 5.0 MHz and ``startup`` missed its row, 230, 266 and 230 ns at tt,
+slow_cold and fast_hot against 200 ns (``signoff sim signoff/skashunt.toml
+gmc_loop startup noise --corner tt,slow_cold,fast_hot``, schematic). The
+grounded halves went back to 2.8 pF and the rest of C2 is now a floating MIM
+capacitor of 2.5 pF from v2p to v2n, which adds 5 pF a side to the
+differential mode and nothing to the common mode. The same run then gave a
+start-up of 131 to 186 ns, a CMFB phase margin of 56.0 to 61.3 degrees and a
+noise total of 10.7 to 13.7 nV/rtHz. The kit's cap_cmim model has two
+terminals, so the floating part's bottom-plate capacitance is not in the
+simulation. The floating part was then raised to 2.9 pF (8.6 pF a side) to
+centre the v2 weight over the corners (doc/loop_design.rst); it does not load
+the common mode, and ``gmc_loop`` and ``startup`` were not rerun for it.
+
