@@ -265,7 +265,7 @@ Review of the first cut
      - A 4096-cycle tone gives 62.5 to 65.7 dB SNDR, set by HD2 and HD3.
      - major
      - HD2 is the DAC's memory (R3). ``make spectrum`` runs the long tone.
-     - ``make spectrum`` (4096 data cycles, bin 4 of 4096, Hann window, 1 MHz band) has not completed at a locked corner on the current design.
+     - ``make spectrum`` (4096 data cycles, bin 4 of 4096, Hann window, 1 MHz band) has not completed at a locked corner on the current design. A tt run was stopped after 139 CPU-minutes of an estimated 4.5 CPU-hours (doc/long_runs.rst).
      - open, listed in signoff/pending
    * - R6
      - Front-end noise is 19.1 to 20.4 nV/rtHz at the hot, low-supply
@@ -307,6 +307,6 @@ Review of the first cut
    * - R11
      - After +110% FS a step to +50% needs about 170 cycles to settle.
      - minor
-     - ``make overload`` records it.
-     - Not run on the current design.
+     - ``make overload`` records it (doc/long_runs.rst).
+     - On the 65 uS comparator: 152 cycles at tt and 176 at fast_hot; at slow_cold the plain 64-cycle mean of the settled stream leaves ±5% FS, so the measure found no recovery. Not rerun with the faster comparator.
      - open, listed in signoff/pending
