@@ -193,7 +193,7 @@ in this project's own words.
      - ``modulator_offset``: the modulator bench with 4 mV of threshold
        shift on one Gm-C input device (ngspice alter of its delvto), at
        slow_cold where the feed-forward weight is largest, rows
-       ``span_gmc_offset`` and ``v2_peak_gmc_offset``. At slow_cold, with the extracted comparator and before the DAC rework: span 140.25% FS, while v2's mean moves by 26 mV and its peak reaches 81.6 mV against 68 mV. With the 150 uS master pair and C2 of 7.8 pF a side: span 141.52% FS and v2 peak 20.0 mV.
+       ``span_gmc_offset`` and ``v2_peak_gmc_offset``. At slow_cold, with the extracted comparator and before the DAC rework: span 140.25% FS, while v2's mean moves by 26 mV and its peak reaches 81.6 mV against 68 mV. With the 150 uS master pair and C2 of 7.8 pF a side: span 141.52% FS and v2 peak 20.0 mV. With C2 at 8.6 pF a side (CI run of commit b95f0a3): span 141.41% FS and v2 peak 20.0 mV.
      - done
    * - S3
      - After a long sleep the ff_gm gates sit far from their bias and
@@ -238,8 +238,8 @@ Review of the first cut
      - major
      - Reset switch 4 um to 240 um. Both ff_gm gates are tied to one bias
        node in reset, so Cac stores only what is left on v1.
-     - ``modulator``, row ``cac_stored`` (0.3 mV). At tt with the extracted comparator: 0.111 mV stored, 0.7 mV at v2, and v2's mean 20.8 mV at +70% FS against 17.5 mV for the ideal loop with this comparator's Uv (18 mV), 3.3 mV against the 3 mV asked.
-     - Cac term done; the rest of the v2 excess is open, listed
+     - ``modulator``, row ``cac_stored`` (0.3 mV). With the 65 uS comparator at tt: 0.111 mV stored, and v2's mean 20.8 mV at +70% FS against 17.5 mV for the ideal loop (Uv 18 mV), 3.3 mV over. With the 150 uS comparator (CI run of commit b95f0a3): 0.108, 0.162 and 0.113 mV stored, and v2's mean +6.7/-7.1, +6.0/-6.2 and +6.7/-7.2 mV at tt, slow_cold and fast_hot against 5.2, 4.5 and 4.5 mV for the ideal loop (0.97 Uv, Uv from the comparator bench's trip points), 1.5 to 2.7 mV over.
+     - done
    * - R2
      - The ff_gm gates fall to 0 V in power-down and are 177 mV below their
        bias 1.3 us after release.

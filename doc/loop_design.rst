@@ -119,16 +119,15 @@ of their own length (doc/notes/comparator_layout.rst), and C2 is 8.6 pF a side
 for the differential mode, made of two grounded halves of 2.8 pF and a
 floating 2.9 pF (doc/notes/gmc_integrator.rst). The comparator draws 30.6 uA more at tt
 than before (operating point of the schematic, clocks low). The budget at tt and
-slow_cold, in mV at v2, from the extracted comparator but for the estimate
-named below:
+slow_cold, in mV at v2, from the extracted comparator:
 
 =============================================  ==========  =========
 term                                           tt          slow_cold
 =============================================  ==========  =========
-v2 peak at ±70% FS                             about 12    not run
+v2 peak at ±70% FS                             9.5         7.9
 4 mV at v1 times g                             11.4        12.4
 comparator and ff_gm offset, 3 sigma           19.1        not run
-sum, with the offset's mean                    about 44
+sum, with the offset's mean                    about 42
 v2 peak at ±70% FS with the 4 mV offset                    20.0
 linear range                                   95          85
 =============================================  ==========  =========
@@ -143,13 +142,14 @@ The runs are these:
   +21.0 mV.
 - g: ``signoff sim signoff/skashunt.toml loop_weights`` at each corner
   (2.84, 3.09 and 2.58 at tt, slow_cold and fast_hot).
-- v2 peak at tt: the earlier ``modulator`` figure of 33.9 mV scaled by the
-  ratio of C2 (2.8 pF to 7.8 pF), an estimate and not a run.
+- v2 peak at ±70% FS: ``modulator`` in the CI run of commit b95f0a3, with C2
+  at 8.6 pF a side (10.5 mV at fast_hot).
 - v2 peak with the offset: ``signoff sim signoff/skashunt.toml
   modulator_offset --corner slow_cold``, with C2 then 7.8 pF as two grounded
   halves. v2 peaks at 20.0 mV (81.6 mV
   before), its mean sits at +16.8 and +4.7 mV at +70% and -70% FS, and the
-  span is 141.52% FS (row 137.5 to 142.5% FS).
+  span is 141.52% FS (row 137.5 to 142.5% FS). With C2 at 8.6 pF a side the
+  CI run of commit b95f0a3 gave 20.0 mV and 141.41% FS.
 
 The budget does not fit. The sum stays well inside the linear range at tt,
 and at slow_cold the peak with the offset plus the comparator's 21.0 mV is

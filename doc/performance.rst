@@ -78,5 +78,21 @@ passed a 25-minute time-out. That run takes 5 minutes at tt and 15 at
 slow_cold on an idle machine (``signoff sim signoff/skashunt.toml
 sequencer_power``). It now has the bursts' 70 minutes, which adds no wall
 time because it runs beside them, and ``modulator_offset`` no longer makes
-it. The whole of CI misses its 30-minute aim, which is listed in
+it. A whole ``.ci/run`` in a fresh clone of commit b95f0a3 with an empty HOME, on
+this 8-core machine with one other simulation beside it, passed in 4820 s.
+Its longest benches, wall time each:
+
+=================  ===========  ==========================
+bench              corners      wall time
+=================  ===========  ==========================
+modulator          each corner  46 to 47 min, in parallel
+sine               tt           54 min
+cmp_offset         30 samples   58 CPU-min
+dac_offset         30 samples   27 to 39 CPU-min a corner
+modulator_offset   slow_cold    20 min
+powerdown          fast_hot     16 min
+comparator         each corner  15 min
+=================  ===========  ==========================
+
+The whole of CI misses its 30-minute aim, which is listed in
 signoff/pending.

@@ -25,36 +25,40 @@ The comparator is drawn and extracted (C only), and every bench of the
 modulator simulates its extraction. The other analog blocks are their
 xschem schematics with estimated wire loads, the top level is SPICE and the
 sequencer runs in d_cosim, or as its synthesised transistor netlist where the
-row says so. The model is not built yet. The figures below come from
-`signoff run` and `signoff sim` on the benches named, and the whole list of
-what is still open is `signoff/pending`. The README of the previous landing
-gave the schematic comparator's figures, and those before the DAC and
-clock-gating rework are in the design notes.
+row says so. The model is not built yet. Every figure below comes from one
+whole run of `.ci/run` in a fresh clone of commit b95f0a3 (`signoff run` on
+both configurations), on the design with the 150 uS master pair and the split
+C2, and the whole list of what is still open is `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| comparator regeneration, 1 mV beyond the conditional trip point, extracted | ≤ 1.5 ns | 0.81 ns | 0.95 ns | 0.92 ns | comparator (`signoff/comparator.toml`) |
-| conditional trip points at v2, extracted | | +13.7 / -14.3 mV | +11.1 / -10.6 mV | +14.6 / -15.6 mV | comparator |
-| enable to data-valid | ≤ 400 ns | 300.2 ns | | | modulator |
-| span, +70% minus -70% of full scale | 137.5 to 142.5% FS | 140.41% FS | | | modulator |
-| front-end noise at the shunt, 100 kHz (.noise estimate) | ≤ 15 nV/rtHz (project row) | 11.91 | 10.70 | 13.69 | noise |
-| active power, of which the sequencer | ≤ 1.3 mW (tt) | 1.149 mW, 0.101 mW | | | modulator |
-| power-down current, clock stopped, sequencer as transistors | ≤ 10 uA (fast_hot) | | | 8.54 uA | powerdown |
-| DAC charge per pulse against Idac T/2 | ±0.4% (plan) | -0.049% | -0.058% | -0.118% | dac_pulse |
+| comparator regeneration, 1 mV beyond the conditional trip point, extracted | ≤ 1.5 ns | 0.72 ns | 0.84 ns | 0.80 ns | comparator (both configurations) |
+| conditional trip points at v2, extracted | | +4.0 / -4.4 mV | +3.5 / -3.7 mV | +3.3 / -3.9 mV | comparator |
+| enable to data-valid | ≤ 400 ns | 300.2 ns | 300.3 ns | 300.2 ns | modulator |
+| span, +70% minus -70% of full scale | 137.5 to 142.5% FS | 140.43% FS | 141.52% FS | 141.40% FS | modulator |
+| active power, of which the sequencer | ≤ 1.3 mW (tt) | 1.185 mW, 0.101 mW | 0.906 mW | 1.546 mW | modulator |
+| +70% FS after a short sleep against a long one | ≤ 0.5% FS (project row) | 0.012% FS | 0.000% FS | 0.036% FS | modulator |
+| offset that the coupling capacitors keep from reset | ≤ 0.3 mV (project row) | 0.108 mV | 0.162 mV | 0.113 mV | modulator |
+| v2 mean at +70% / -70% FS | | +6.7 / -7.1 mV | +6.0 / -6.2 mV | +6.7 / -7.2 mV | modulator |
+| -3 dBFS tone amplitude error | ≤ 2.5% FS (tt) | 0.58% FS | | | sine |
+| span with 4 mV of Gm-C offset | 137.5 to 142.5% FS | | 141.41% FS | | modulator_offset |
+| v2 peak with 4 mV of Gm-C offset | ≤ 68 mV (project row) | | 20.0 mV | | modulator_offset |
+| comparator and ff_gm offset at v2, 3 sigma | ±12 mV (project row) | mean +1.9 mV, 3 sigma 19.1 mV (up to +21.0 mV), missed | | | cmp_offset (30 samples) |
+| master pair linear range | ≥ 80 mV (project row) | 95 mV | 85 mV | 100 mV | cmp_range |
+| feed-forward weight A over design | 0.7 to 1.3 (project row) | 0.76 | 0.78 | 0.89 | loop_weights |
+| v2 weight B over design | 0.7 to 1.3 (project row) | 0.89 | 0.81 | 1.14 | loop_weights |
+| Gm-C offset, 3 sigma | ±4 mV | ±1.34 mV | ±1.34 mV | ±1.40 mV | gmc_offset (30 samples) |
+| DAC offset, 3 sigma | ±4 mV | ±0.08 mV | ±0.05 mV | ±0.07 mV | dac_offset (30 samples) |
 | DAC pulse after a change against after a repeat | ±0.2% (project row) | +0.060% | +0.059% | +0.080% | dac_pattern |
-| comparator and ff_gm offset at v2, 3 sigma | ±12 mV (project row) | about 33 mV, missed | | | cmp_offset (schematic, 12 samples) |
-| span with 4 mV of Gm-C offset | 137.5 to 142.5% FS | | 140.25% FS | | modulator_offset |
-| v2 peak with 4 mV of Gm-C offset | ≤ 68 mV (project row) | | 81.6 mV, missed | | modulator_offset |
-| +70% FS after a short sleep against a long one | ≤ 0.5% FS (project row) | 0.000% FS | | | modulator |
-| power-down current, clock running | ≤ 10 uA at tt (project row) | 5.0 uA | 4.5 uA | 10.9 uA | powerdown_clocked |
+| CMFB phase margin | ≥ 45 degrees | 57.0 | 56.0 | 61.3 | gmc_loop |
+| Gm-C common-mode start-up | ≤ 200 ns | 130.6 ns | 186.3 ns | 141.9 ns | startup |
+| front-end noise at the shunt, 100 kHz (.noise estimate) | ≤ 15 nV/rtHz (project row) | 11.91 | 10.70 | 13.69 | noise |
+| power-down current, clock stopped, sequencer as transistors | ≤ 10 uA (fast_hot) | | | 8.57 uA | powerdown |
+| power-down current, clock running | ≤ 10 uA at tt (project row) | 5.03 uA | 4.52 uA | 11.82 uA | powerdown_clocked |
 | model SNDR, model agreement, sequencer rows | | not built yet | | | |
 
-The modulator, noise and power-down rows come from `signoff sim` runs with
-the reworked DAC and Gm-C integrator (doc/notes/gmc_integrator.rst), the DAC
-rows from `signoff sim` on the schematic. The rows for `cmp_offset`,
-`modulator_offset` and `powerdown_clocked` were run before the DAC and Gm-C
-rework. Empty cells were not run in this form. No whole CI run of these
-commits has completed yet.
+Gm-C and DAC offsets are referred to the shunt, the comparator's to v2. The
+powerdown_clocked row binds at tt only and prints the other corners.
 
 The wake-time stretch goal of 200 ns is missed (300 ns), because N_bias and
 N_settle are 40 and 32 cycles.
@@ -62,7 +66,8 @@ N_settle are 40 and 32 cycles.
 The noise of the front end is an estimate from `.noise`, since the circuit
 is clocked: the `noise` bench sums the input network, the Gm-C integrator and
 the DAC with its bias (nV/rtHz at the shunt, schematic, table above), and
-stays within 15 at the six range crossings too (10.4 to 14.5).
+stays within 15 at the six range crossings too (10.4 to 14.5, run with the
+earlier C2 of two grounded halves of 2.8 pF, doc/notes/gmc_integrator.rst).
 
 ## Pins
 
@@ -122,7 +127,7 @@ with `bash .ci/run`.
 | `measure/` | bitstream measurements (triangular-weighted mean, tone amplitude) |
 | `scripts/` | synthesis, netlist conversion and the bench clock generator |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | loop design, design review table, performance and design notes |
+| `doc/` | loop design, design review table, range crossings, long runs, performance and design notes |
 | `tests/` | pytest tests, planted faults and test inputs |
 
 ## Planted faults
