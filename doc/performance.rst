@@ -79,7 +79,8 @@ slow_cold on an idle machine (``signoff sim signoff/skashunt.toml
 sequencer_power``). It now has the bursts' 70 minutes, which adds no wall
 time because it runs beside them, and ``modulator_offset`` no longer makes
 it. A whole ``.ci/run`` in a fresh clone of commit b95f0a3 with an empty HOME, on
-this 8-core machine with one other simulation beside it, passed in 4820 s.
+this 8-core machine, passed in 4820 s. Two long runs shared the machine
+during its first 15 minutes.
 Its longest benches, wall time each:
 
 =================  ===========  ==========================
