@@ -80,3 +80,39 @@ Not run at the crossings
 The ``loop_weights`` bench and the whole modulator have not been run at the
 crossings on the current design. ``make crossings`` lists the modulator at
 ss_hot_lo_wcs and ss_cold_lo_bcs.
+
+Comparator and loop weights with the 150 uS master pair
+-------------------------------------------------------
+
+Run with ``signoff sim build/crossings/skashunt.toml loop_weights comparator``
+at the six crossings on commit 003e721 (comparator extracted from its layout,
+the other blocks schematic, C2 of 8.6 pF a side).
+
+================  ==============  ============  ======  ======
+crossing          trip points     regeneration  a_rel   b_rel
+                  (mV)            (ns)
+================  ==============  ============  ======  ======
+ss_cold_lo_bcs    +4.37 / -4.58   0.79          0.90    1.33
+ff_hot_lo_bcs     +0.49 / -1.28   1.04          1.58    2.03
+ff_hot_lo_wcs     -2.18 / +1.87   1.10          24.2    23.0
+ss_hot_lo_wcs     -3.19 / +2.97   1.25          24.9    21.4
+ff_cold_hi_wcs    +5.76 / -6.44   0.58          0.52    0.56
+ss_cold_hi_bcs    +4.69 / -5.22   0.58          0.89    1.29
+================  ==============  ============  ======  ======
+
+The regeneration now meets its row at every crossing, ss_hot_lo_wcs
+included, where the earlier comparator found none. The ELD does not hold at
+125 C and 1.08 V. At ff_hot_lo_bcs the two conditional trip points have
+moved to within 1.8 mV of each other, and at ff_hot_lo_wcs and ss_hot_lo_wcs
+they have crossed, so the previous decision shifts the threshold the wrong
+way. ``loop_weights`` divides by the trip points, so its weights there are
+meaningless, and the loop would lose its excess-delay compensation at these
+crossings. The cause has not been found. It was not seen at the locked
+corners or at the cold and high-supply crossings, and the earlier comparator
+kept them apart at ff_hot_lo_bcs and ff_hot_lo_wcs (+13.7 / -15.3 and
++9.7 / -10.3 mV). The summing
+nodes were raised to about 0.27 V to give the longer sinks headroom, which
+takes headroom from the ELD pair and the master latch at the low supply, and
+that is the first suspect. At the cold crossings B reaches 1.33 and A falls
+to 0.52 (ff_cold_hi_wcs), outside the ±30% tolerance. These misses are listed
+in signoff/pending, and the modulator has not been run at the crossings.

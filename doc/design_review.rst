@@ -296,8 +296,8 @@ Review of the first cut
        it at the locked corners. A feed-forward stage that tracks the ELD
        over the crossings is not built (doc/loop_design.rst).
      - ``loop_weights``: A and B over their design values from block
-       simulations at each corner and crossing. With the extracted comparator and the reworked DAC: A 0.56, 0.61 and 0.57 and B 0.84, 0.82 and 0.92 times their design values at tt, slow_cold and fast_hot. ``ff_op`` at the six crossings gives Gff from 0.30 to 0.56 mS, a spread that A follows. With the 150 uS master pair: A 0.76, 0.78 and 0.89 (rows met) and B 0.89, 0.81 and 1.14 at tt, slow_cold and fast_hot; not run at the crossings.
-     - locked corners met; crossings open, listed
+       simulations at each corner and crossing. With the extracted comparator and the reworked DAC: A 0.56, 0.61 and 0.57 and B 0.84, 0.82 and 0.92 times their design values at tt, slow_cold and fast_hot. ``ff_op`` at the six crossings gives Gff from 0.30 to 0.56 mS, a spread that A follows. With the 150 uS master pair: A 0.76, 0.78 and 0.89 (rows met) and B 0.89, 0.81 and 1.14 at tt, slow_cold and fast_hot. At the crossings A and B leave ±30% at ff_cold_hi_wcs and ss_cold_lo_bcs, and at 125 C and 1.08 V the ELD trip points close or cross (doc/crossings.rst).
+     - locked corners met; crossings missed, listed
    * - R10
      - ``dac_noise`` finds no operating point at ss, -40 C, bcs.
      - minor
