@@ -77,11 +77,22 @@ CLOCK_powerdown := --cycles 60 --seed 252 --stop-after 204e-9
 CLOCK_powerdown_clocked := --cycles 80 --seed 254
 CLOCK_dac := --cycles 20 --seed 253
 
-stimulus: $(STIMULI:%=build/stimulus/clock_%.inc)
+# Sequencer replays of the fixed-pin benches, pins as in each deck
+REPLAYS := sine spectrum overload
+PINS := --pin rst_n=5.025e-9:1 --pin enable=20.025e-9:1
+PINS_sine := $(PINS) --burst-len 7
+PINS_spectrum := $(PINS) --burst-len 63
+PINS_overload := $(PINS) --burst-len 15
+
+stimulus: $(STIMULI:%=build/stimulus/clock_%.inc) $(REPLAYS:%=build/stimulus/sequencer_%.inc)
 
 build/stimulus/clock_%.inc: scripts/clock_pwl.py
 	@mkdir -p build/stimulus
 	python3 $< $(CLOCK_$*) $@
+
+build/stimulus/sequencer_%.inc: scripts/sequencer_replay.py build/stimulus/clock_%.inc rtl/sequencer.sv \
+                                build/sequencer/sg13g2_lgcp_1.v benches/sequencer_cosim.inc
+	python3 $< --clock build/stimulus/clock_$*.inc $(PINS_$*) $@
 
 # Design-review records: benches with no row of their own, at every corner
 RECORDS := gmc_ac gmc_noise gmc_op ff_op dac_pulse dac_noise sequencer_power

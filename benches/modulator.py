@@ -8,6 +8,11 @@
 # input reverses and then converts +70%, which must give the mean of the long
 # sleep again.
 #
+# The sequencer is its RTL replayed on each run's own clock and pins
+# (scripts/sequencer_replay.py). Its inputs are all bench sources, so this
+# gives the co-simulation's outputs without a restart of the analog step at
+# every clock edge.
+#
 # With --gmc-offset the Gm-C integrator's input device on the v1p side gets
 # that threshold shift (ngspice alter of its delvto), so that the loop
 # carries an input offset, and only the two long-sleep runs are made, without
@@ -22,6 +27,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import transient as tr  # noqa: E402
 from measure.bitstream import triangular_mean  # noqa: E402
+
+sys.path.insert(0, str(tr.ROOT / "scripts"))
+from sequencer_replay import replay  # noqa: E402
 
 LEVEL = 0.7
 OFFSET_DEVICE = "xm17"
@@ -44,11 +52,23 @@ def pwl(points):
     return "pwl(" + " ".join("%.6e %s" % point for point in points) + ")"
 
 
-def modulator_deck(env, sign, enables, reversal, offset):
+def sequencer_include(folder, enables):
+    """Replay of the sequencer's RTL on this run's clock and pins."""
+    clock = tr.ROOT / "build/stimulus/clock_modulator.inc"
+    pins = [("rst_n", 5e-9 + EDGE / 2, 1)]
+    for start, stop in enables:
+        pins += [("enable", start + EDGE / 2, 1), ("enable", stop + EDGE / 2, 0)]
+    path = Path(folder, "sequencer_replay.inc")
+    path.write_text(replay(clock, pins, 3, "modulator bench, burst_len 3"))
+    return path
+
+
+def modulator_deck(env, folder, sign, enables, reversal, offset):
     vdd = float(env["SIGNOFF_VDD"])
     deck = tr.preamble(env, "Modulator bursts at " + env["SIGNOFF_CORNER"],
-                       ["cells/skashunt.spice", "build/sequencer/sequencer_cosim.inc",
-                        "benches/include/fixtures.inc", "build/stimulus/clock_modulator.inc"])
+                       ["cells/skashunt.spice", "benches/include/fixtures.inc",
+                        "build/stimulus/clock_modulator.inc"])
+    deck += ".include %s\n" % sequencer_include(folder, enables)
 
     # Enable pulses, and the input with its reversal
     enable = [(0, "0")]
@@ -117,7 +137,7 @@ def convert(env, run, offset):
     folder = Path(env["SIGNOFF_DIR"], name)
     folder.mkdir(exist_ok=True)
     tr.spiceinit(folder)
-    deck, vdd = modulator_deck(env, sign, enables, reversal, offset)
+    deck, vdd = modulator_deck(env, folder, sign, enables, reversal, offset)
     tr.run(folder, "modulator", deck, minutes=70)
     time, (dout, valid, idd, v2, v1, gates) = tr.read_columns(folder / "modulator.dat")
 

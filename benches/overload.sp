@@ -1,8 +1,10 @@
 Modulator overload recovery
 * +110% of full scale for the first 512 data-valid cycles, then a step to
 * +50% of full scale in 10 ns. burst_len = 15 gives 1024 data-valid cycles.
+* The sequencer is its RTL replayed on this deck's clock and pins
+* (scripts/sequencer_replay.py, run by make stimulus with the pins below).
 .include $ROOT/cells/skashunt.spice
-.include $ROOT/benches/sequencer_cosim.inc
+.include $ROOT/build/stimulus/sequencer_overload.inc
 .include $ROOT/benches/include/fixtures.inc
 .include $ROOT/build/stimulus/clock_overload.inc
 

@@ -1,8 +1,10 @@
 Modulator tone at -3 dBFS and fs/256
 * Burst of 512 data-valid cycles (burst_len = 7). The post script reads the
 * bits at each CLK fall and fits the tone.
+* The sequencer is its RTL replayed on this deck's clock and pins
+* (scripts/sequencer_replay.py, run by make stimulus with the pins below).
 .include $ROOT/cells/skashunt.spice
-.include $ROOT/benches/sequencer_cosim.inc
+.include $ROOT/build/stimulus/sequencer_sine.inc
 .include $ROOT/benches/include/fixtures.inc
 .include $ROOT/build/stimulus/clock_sine.inc
 

@@ -2,8 +2,10 @@ Modulator tone at -3 dBFS, 4096 data-valid cycles
 * burst_len = 63. The tone makes exactly four periods in the record, so the
 * post script takes its spectrum with a Hann window and no leakage. Only the
 * thermal noise of the devices is missing: transient runs hold none.
+* The sequencer is its RTL replayed on this deck's clock and pins
+* (scripts/sequencer_replay.py, run by make stimulus with the pins below).
 .include $ROOT/cells/skashunt.spice
-.include $ROOT/benches/sequencer_cosim.inc
+.include $ROOT/build/stimulus/sequencer_spectrum.inc
 .include $ROOT/benches/include/fixtures.inc
 .include $ROOT/build/stimulus/clock_spectrum.inc
 

@@ -143,25 +143,28 @@ def recovery_cycles(bits, step, target, tolerance, window=64):
 
     bits is the stream, step the index of the first sample after the input
     step, target the new level in full-scale units and tolerance the allowed
-    error in the same units. The running mean is the plain mean of the
-    window samples that end at each index. The result counts from the step
-    to the last sample of the first window after which every window's mean
-    lies within the tolerance. A stream that never settles before its end
-    raises ValueError.
+    error in the same units. The running mean is the triangular-weighted
+    mean of the window samples that end at each index, because a plain mean
+    of a second-order stream keeps a quantisation error near 2/window. The
+    result counts from the step to the last sample of the first window after
+    which every window's mean lies within the tolerance. A stream that never
+    settles before its end raises ValueError.
     """
     signed = _signed(bits)
     if not 0 <= step < len(signed):
         raise ValueError(f"step {step!r} lies outside the stream of {len(signed)} samples")
-    if not tolerance > 0 or window < 1:
-        raise ValueError("the tolerance and the window must be positive")
-    ends = range(step + window - 1, len(signed))
-    if not ends:
+    if not tolerance > 0 or window < 2:
+        raise ValueError("the tolerance must be positive and the window at least 2 samples")
+    if len(signed) < step + window:
         raise ValueError("the stream ends within one window of the step")
+
+    # Windows that still hold samples from before the step count too, as in a decimator
+    ends = range(max(step, window - 1), len(signed))
 
     # Find the last window outside the tolerance
     settled = None
     for end in reversed(ends):
-        mean = sum(signed[end - window + 1:end + 1]) / window
+        mean = triangular_mean(signed[end - window + 1:end + 1])
         if abs(mean - target) > tolerance:
             break
         settled = end

@@ -196,6 +196,8 @@ def pattern_stream(level, count, start_phase=0.0):
     return bits
 
 
+# A clean step of 1 FS leaves the old level in the oldest samples of the
+# triangular window. Their weight falls below 5% once about 8 of 64 remain.
 def test_recovery_counts_from_the_step():
     print("stream of -1 for 100 samples after the step, then a settled +0.5")
     before = pattern_stream(1.0, 200)
@@ -203,14 +205,19 @@ def test_recovery_counts_from_the_step():
     after = pattern_stream(0.5, 600)
     bits = before + stuck + after
     cycles = recovery_cycles(bits, 200, 0.5, 0.05, window=64)
-    # The first window clear of the stuck run ends 64 samples after it
-    assert 100 + 60 <= cycles <= 100 + 66
+    assert 100 + 52 <= cycles <= 100 + 60
 
 
-def test_recovery_of_a_clean_step_is_one_window():
+def test_recovery_of_a_clean_step_is_most_of_a_window():
     bits = pattern_stream(-0.5, 300) + pattern_stream(0.5, 300)
-    assert 60 <= recovery_cycles(bits, 300, 0.5, 0.05, window=64) <= 66
-    assert 28 <= recovery_cycles(bits, 300, 0.5, 0.1, window=32) <= 34
+    assert 52 <= recovery_cycles(bits, 300, 0.5, 0.05, window=64) <= 60
+    assert 22 <= recovery_cycles(bits, 300, 0.5, 0.1, window=32) <= 28
+
+
+def test_recovery_of_a_second_order_stream_settles():
+    print("second-order stream, -0.5 then +0.5 FS")
+    bits = second_order_stream([-0.5] * 300 + [0.5] * 400)
+    assert 48 <= recovery_cycles(bits, 300, 0.5, 0.05, window=64) <= 72
 
 
 def test_recovery_needs_the_right_sign():
@@ -220,7 +227,8 @@ def test_recovery_needs_the_right_sign():
 
 
 @pytest.mark.parametrize("step, tolerance, window", [(-1, 0.05, 64), (600, 0.05, 64),
-                                                       (580, 0.05, 64), (300, 0, 64)])
+                                                       (580, 0.05, 64), (300, 0, 64),
+                                                       (300, 0.05, 1)])
 def test_recovery_rejects_bad_arguments(step, tolerance, window):
     bits = pattern_stream(-0.5, 300) + pattern_stream(0.5, 300)
     with pytest.raises(ValueError):
