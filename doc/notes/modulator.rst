@@ -98,3 +98,14 @@ With the range-crossing and long-tone runs of the design work sharing the
 machine at about twice its cores, one run of the ``modulator`` bench took
 more than 40 minutes and hit its own time-out. The time-out is now 70
 minutes a run and the bench's 80.
+
+Long tone stopped at the iref pin
+---------------------------------
+The long tone at slow_cold stopped 1.0777 us into the run, 0.7 ns after a
+clock edge, with "timestep too small" at node iref (``spectrum`` with the
+sequencer replayed, commit a862e28). The bench fixture sank the reference
+current from the pin with an ideal controlled source, so nothing but the
+mirror gates held the node. The same deck cut to 1.12 us failed at the same
+time again, and with 1 pF from iref to ground it ran through. The fixture
+now gives the pin 1 pF, the chip's bias generator output and its line to the
+IP. A helper had seen the same stop once in a ``cmp_offset`` sample.
