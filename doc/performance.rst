@@ -97,3 +97,36 @@ comparator         each corner  15 min
 
 The whole of CI misses its 30-minute aim, which is listed in
 signoff/pending.
+
+Sequencer replay
+================
+
+The sequencer's inputs (clk, rst_n, enable, burst_len) are all bench
+sources, so its outputs can be found before the analog run. The long
+transients (``modulator``, ``modulator_offset``, ``sine``, ``spectrum``,
+``overload``) now take the sequencer as its RTL run in Icarus on the bench's
+own clock and pin edges and played back from PWL sources through the same
+kit gating cells (``scripts/sequencer_replay.py``), in place of d_cosim.
+The RTL and its synthesised netlist are unchanged, and the powerdown and
+sequencer power benches still run the synthesised transistor netlist.
+
+A 200-cycle trial of the tone deck at tt (extracted comparator, other blocks
+schematic, commit a862e28, both runs side by side while other runs shared the
+machine) gave:
+
+==============  ================  ===========
+sequencer       time points/cycle  wall time
+==============  ================  ===========
+d_cosim         152               7.9 min
+replay          80                4.5 min
+==============  ================  ===========
+
+d_cosim delivered each output 1.000 ns after the clock edge that made it,
+the replay at the edge. The synthesised netlist at transistor level gave its
+outputs 0.16 to 0.30 ns after the replay's at tt and fast_hot (a trial deck
+of the sequencer alone; its slow_cold run did not finish within 30 minutes).
+With the replay delayed by 1 ns to match d_cosim, the first 11 data-valid
+bits of the trial were the same, and the streams then parted, because the
+edges of the two runs still differ by about 10 ps and the loop follows any
+small difference. Wake-time figures taken with the replay are therefore
+about 1 ns shorter than those taken with d_cosim.

@@ -32,7 +32,9 @@ With the sequencer in d_cosim the transient takes about 130 time points a
 clock cycle instead of 75, because each clock event restarts the analog step
 just after the edge. The run time per cycle roughly doubles (1.9 s against
 0.85 s at tt). The synthesised netlist at transistor level is slower still
-(6 s a cycle), so d_cosim stays and the cost is counted in the CI budget.
+(6 s a cycle), so d_cosim stayed and the cost was counted in the CI budget.
+The long transients now replay the RTL's outputs from PWL sources instead,
+which removes the restarts (doc/performance.rst, "Sequencer replay").
 
 Span low at fast_hot from an active operating point
 ---------------------------------------------------

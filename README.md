@@ -24,8 +24,8 @@ Delta-Sigma Modulator Clocked at 6GHz in 45nm CMOS", Fig. 8.7.1 and 8.7.2).
 The comparator is drawn and extracted (C only), and every bench of the
 modulator simulates its extraction. The other analog blocks are their
 xschem schematics with estimated wire loads, the top level is SPICE and the
-sequencer runs in d_cosim, or as its synthesised transistor netlist where the
-row says so. The model is not built yet. Every figure below comes from one
+sequencer is its RTL, replayed from PWL sources in the long transients, or
+its synthesised transistor netlist where the row says so. The model is not built yet. Every figure below comes from one
 whole run of `.ci/run` in a fresh clone of commit b95f0a3 (`signoff run` on
 both configurations), on the design with the 150 uS master pair and the split
 C2, and the whole list of what is still open is `signoff/pending`.
