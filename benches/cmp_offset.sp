@@ -1,6 +1,6 @@
 Comparator and feed-forward offset referred to v2
 * The feed-forward stage sits on the summing nodes with its inputs at rest,
-* as in the modulator. v2 ramps by 0.3 mV a cycle from -30 mV to +30 mV.
+* as in the modulator. v2 ramps by 0.6 mV a cycle from -30 mV to +30 mV.
 * Below the lower trip point every decision is low, between the two trip
 * points the ELD makes them alternate, and above the upper one they stay
 * high. The first high decision after a low one gives the lower trip point,
@@ -9,7 +9,9 @@ Comparator and feed-forward offset referred to v2
 
 .include $ROOT/benches/include/fixtures.inc
 .include $ROOT/build/stimulus/clock_cmp_offset.inc
-.param ramp_start=-0.03 ramp_step=0.0003 cycles=200
+
+* A 0.6 mV step resolves the offset to about 0.2 mV rms, far below its sigma
+.param ramp_start=-0.03 ramp_step=0.0006 cycles=100
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
@@ -42,7 +44,12 @@ xdut v2p v2n sump sumn clk clkb mp mn sp sn pd bias_cmp vdd 0 comparator
 .options reltol=1e-3
 .control
 set num_threads=1
-tran 100p 805n
+
+* Keep the 100 ps maximum step. With 1 ns the trip points moved by about 5 mV,
+* since they depend on how far mp and mn recover from the last decision while
+* CLK is low.
+save v(mp) v(mn) v(v2p) v(v2n)
+tran 100p 405n
 let vd = v(mp)-v(mn)
 let v2d = v(v2p)-v(v2n)
 
@@ -53,7 +60,7 @@ let trip_low = 1
 let trip_high = 1
 let found_low = 0
 let found_high = 0
-while n < 200
+while n < 100
   let t_edge = 1n + n*4n
   let t_read = t_edge + 1.8n
   meas tran decision find vd at=$&t_read
@@ -61,12 +68,12 @@ while n < 200
   if decision > 0
     if previous < 0
       if found_low = 0
-        let trip_low = v2_edge - 0.00015
+        let trip_low = v2_edge - 0.0003
         let found_low = 1
       end
     else
       if found_high = 0
-        let trip_high = v2_edge - 0.0003
+        let trip_high = v2_edge - 0.0006
         let found_high = 1
       end
     end

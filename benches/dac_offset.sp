@@ -48,14 +48,16 @@ Vreset reset 0 0
 Xint inp inn v1p v1n reset 0 integrator1
 .ic v(v1p)={vin_cm+0.05} v(v1n)={vin_cm+0.05}
 
-* settle for 32 ns, then average over eight whole cycles
-.tran 100p 68n
+* settle for 16 ns, then average over eight whole cycles
+* The common-mode charge of a cycle sets the settling. After 16 ns at tt it is
+* within its cycle-to-cycle scatter of 0.05%. The pair's offset settles in 8 ns.
+.tran 500p 51n
 .save i(Vap) i(Van)
 
 .control
 run
-meas tran qp integ i(Vap) from=35n to=67n
-meas tran qn integ i(Van) from=35n to=67n
+meas tran qp integ i(Vap) from=19n to=51n
+meas tran qn integ i(Van) from=19n to=51n
 let offset = 1.6e3*(qp-qn)/32e-9*1e3
 echo "offset_mv = $&offset"
 .endc

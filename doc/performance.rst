@@ -97,3 +97,58 @@ comparator         each corner  15 min
 
 The whole of CI misses its 30-minute aim, which is listed in
 signoff/pending.
+
+Mismatch benches
+================
+
+``cmp_offset`` ramps v2 over the same -30 to +30 mV in 100 steps of 0.6 mV
+in place of 200 steps of 0.3 mV, so its transient ends at 405 ns in place of
+805 ns. The step sets how finely each sample's offset is resolved, about
+0.2 mV rms against a sigma of 6.4 mV. The run saves only mp, mn, v2p and v2n,
+which cuts its memory by a factor of four but not its time. The 100 ps
+maximum time step stays. With 1 ns a sample took 26% fewer time points, but
+its trip points moved by about 5 mV.
+
+``dac_offset`` settles for 16 ns in place of 32 ns, ends at the close of its
+eight-cycle window (51 ns in place of 68 ns) and allows a 500 ps time step in
+place of 100 ps. In trials of four samples at tt the pair's offset had
+settled after 8 ns, and after 16 ns the common-mode charge of a cycle was
+within its own cycle-to-cycle scatter of 0.05%. The bench clock carries
+jitter, so the earlier window shifts every sample by about the same small
+amount. A reltol of 1e-3 would have halved the time points again, but it
+moved one sample by 0.057 mV, twice the sigma, so the bench keeps 1e-4.
+
+A single sample at tt now takes 8114 time points in place of 16114
+(``cmp_offset``) and 2420 in place of 3522 (``dac_offset``). The runs below
+are ``signoff sim signoff/skashunt.toml BENCH --corner CORNER -j 3 --samples
+30``, with the extracted comparator in ``cmp_offset`` and schematics
+elsewhere. Simulations of other worktrees shared the machine (load average 3
+to 14 on 8 cores), so the CPU time is the steadier measure.
+
+==========  =========  =====  =========  ========  ========================================
+bench       corner     deck   wall time  CPU time  offset_mv, 3-sigma band (mean)
+==========  =========  =====  =========  ========  ========================================
+cmp_offset  tt         old    14.1 min   41.4 min  -17.23 to +21.03 mV (+1.90)
+cmp_offset  tt         new    8.8 min    23.6 min  -17.14 to +21.06 mV (+1.96)
+cmp_offset  slow_cold  new    9.1 min    24.2 min  -16.57 to +20.12 mV (+1.77), 28 samples
+cmp_offset  fast_hot   new    7.6 min    19.7 min  -19.29 to +24.14 mV (+2.43)
+dac_offset  tt         old    4.3 min    11.5 min  -0.089 to +0.069 mV (-0.010)
+dac_offset  tt         new    3.4 min    8.9 min   -0.100 to +0.053 mV (-0.023)
+dac_offset  slow_cold  old    4.2 min    10.9 min  -0.067 to +0.032 mV (-0.017)
+dac_offset  slow_cold  new    3.2 min    9.1 min   -0.082 to +0.015 mV (-0.034)
+dac_offset  fast_hot   old    4.6 min    12.0 min  -0.078 to +0.059 mV (-0.010)
+dac_offset  fast_hot   new    3.2 min    8.3 min   -0.090 to +0.039 mV (-0.026)
+==========  =========  =====  =========  ========  ========================================
+
+Compared sample by sample, ``cmp_offset`` moved by -0.39 to +0.51 mV
+(0.20 mV rms) at tt, against a row that it misses by 9 mV. ``dac_offset``
+moved by -0.002 to -0.032 mV at every corner, against a margin of 3.9 mV.
+
+At slow_cold, samples 4 and 9 of ``cmp_offset`` stop with "Timestep too
+small" at node iref with v2 at about +15 mV, after both trip points have been
+found, so signoff gives the row no value there. The band in the table is
+taken from the other 28 run logs. The old deck stops on sample 9 in the same
+way with v2 at about +17 mV (627 ns, in a run of samples 1 to 9 with
+``--samples 9``), so the shorter ramp did not cause it, and it remains open.
+On samples 1 to 8 the new deck moved the offset by -0.09 to +0.21 mV. The old
+deck was not run at fast_hot.
