@@ -179,12 +179,12 @@ C {lab_pin.sym} 1240 1200 0 0 {name=l102 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 1280 1230 0 1 {name=l103 sig_type=std_logic lab=ex}
 C {lab_pin.sym} 1280 1200 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {RZ: ELD on while CLK low} 1320 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MES w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MES w=0.42u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l105 sig_type=std_logic lab=ex}
 C {lab_pin.sym} -20 1400 0 0 {name=l106 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 1430 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1400 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {I4 0.76 uA: trip points near 5 mV at v2} 60 1330 0 0 0.2 0.2 {}
+T {I4 0.65 uA: trip points near 4.5 mV at v2 once MEQ and MLP clear the previous decision} 60 1330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1400 0 0 {name=MP3 w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1370 0 1 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 1400 0 0 {name=l110 sig_type=std_logic lab=pb}
@@ -203,3 +203,15 @@ C {lab_pin.sym} 1240 1400 0 0 {name=l118 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1280 1430 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 1400 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {pd: sink gates to vss} 1320 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MEQ w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l121 sig_type=std_logic lab=sump}
+C {lab_pin.sym} -20 1600 0 0 {name=l122 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 20 1630 0 1 {name=l123 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 20 1600 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {shorts the summing nodes while CLK is high, so the latch's pull on the low side leaves no differential there} 60 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1600 0 0 {name=MLP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1570 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 1600 0 0 {name=l126 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 440 1630 0 1 {name=l127 sig_type=std_logic lab=lt}
+C {lab_pin.sym} 440 1600 0 1 {name=l128 sig_type=std_logic lab=vdd}
+T {lt to vdd while CLK is low: the latch pair then lifts the low output instead of holding it} 480 1530 0 0 0.2 0.2 {}

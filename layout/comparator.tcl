@@ -14,6 +14,8 @@ set sizes {
     MP3   {pmos 4 1 1}
     MBS   {nmos 3 3 1}
     MSOFF {nmos 0.5 0.13 1}
+    MEQ   {nmos 2 0.13 1}
+    MLP   {pmos 1 0.13 1}
     MTA   {pmos 16 1 2}
     MTB   {pmos 16 1 2}
     MIA   {pmos 8 0.5 4}
@@ -29,7 +31,7 @@ set sizes {
     ME1   {nmos 1 0.5 1}
     ME2   {nmos 1 0.5 1}
     MET   {nmos 0.5 0.13 1}
-    MES   {nmos 0.5 2 1}
+    MES   {nmos 0.42 2 1}
     MS1   {nmos 0.5 0.13 1}
     MS2   {nmos 0.5 0.13 1}
     MST   {nmos 4 1 2}
@@ -362,6 +364,17 @@ gate_bar MLS -10.83
 gate_to MLT 12.92 C3.clk
 tie_to 12.32 29.05 C3.lx
 
+# Latch precharge in its own well, right of the latch enable, its source
+# and well tap on the vdd riser
+place_mos MLP 14.2 27.95 bottom
+draw nwell 13.2 26.6 16.3 29.3
+draw nsd 15.25 27.75 15.95 28.15
+draw nsc 15.35 27.87 15.85 28.03
+draw m1 14.33 27.85 15.95 28.05
+via_stack 15.6 27.95
+drain_to MLP C3.lt 0
+gate_to MLP 14.9 C3.clk
+
 # Master sinks and bias. The sinks have their own diode at their length, so
 # that their current follows the tails over the corners
 place_mos MN1 -18.6 32.1 top
@@ -391,11 +404,24 @@ drain_to MBS C5.sbias 0
 gate_bar MN1 -16.5
 gate_to MB -15.5 C5.bias
 gate_bar MSP 0
-gate_to MSN 0 C5.sbias
+gate_to MSN -0.9 C5.sbias
 gate_bar MBOFF 17.2
 gate_to MIN 18.2 C5.pd
 gate_bar MSOFF 18.2
 gate_to MBS 20.9 C5.sbias
+
+# Summing-node equalizer on the axis between the sinks. Its gate is tapped
+# on both sides, so that clk couples into sump and sumn alike, and runs down
+# to clk on the axis, between the drain columns of MLS
+place_mos MEQ 0 33.8 bottom
+drain_to MEQ C5.sump 0
+drain_to MEQ C5.sumn 1
+gate_bar MEQ -0.7
+gate_bar MEQ 0.7
+cut 1 -0.7 [band_y MEQ]
+cut 1 0.7 [band_y MEQ]
+draw m2 -0.8 [expr {[band_y MEQ] - 0.1}] 0.8 [expr {[band_y MEQ] + 0.1}]
+to_track 0 [band_y MEQ] C3.clk
 
 # v2 pair: A B B A A B B A with end dummies, each unit in a well at its source
 place_mos MIAL -9.2 46.7 bottom MIA 2
@@ -553,7 +579,7 @@ foreach {one other} {C5.sump C5.sumn C5.v2p C5.v2n C6.sa C6.sb} {
 
 # Switching tracks that cross the sump and sumn risers are made symmetric
 # about the axis, so that they couple into both summing nodes alike
-foreach track {C3.et C3.lt C3.lx C3.clkb} {
+foreach track {C3.et C3.lt C3.lx C3.clkb C3.clk} {
     foreach x $taps($track) {lappend taps($track) [expr {-$x}]}
 }
 
