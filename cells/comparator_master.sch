@@ -184,7 +184,7 @@ C {lab_pin.sym} 20 1370 0 1 {name=l105 sig_type=std_logic lab=ex}
 C {lab_pin.sym} -20 1400 0 0 {name=l106 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 1430 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1400 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {I4 0.65 uA: trip points near 4.5 mV at v2 once MEQ and MLP clear the previous decision} 60 1330 0 0 0.2 0.2 {}
+T {I4 about 0.7 uA: trip points near 4.5 mV at v2 once MEQ and MLP clear the previous decision} 60 1330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1400 0 0 {name=MP3 w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1370 0 1 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 1400 0 0 {name=l110 sig_type=std_logic lab=pb}

@@ -77,8 +77,8 @@ the clock stopped at fast_hot, is met.
 Not run at the crossings
 ------------------------
 
-The ``loop_weights`` bench and the whole modulator have not been run at the
-crossings on the current design. ``make crossings`` lists the modulator at
+The whole modulator has not been run at the crossings on the current
+design. ``make crossings`` lists the modulator at
 ss_hot_lo_wcs and ss_cold_lo_bcs.
 
 Comparator and loop weights with the 150 uS master pair
@@ -107,12 +107,48 @@ moved to within 1.8 mV of each other, and at ff_hot_lo_wcs and ss_hot_lo_wcs
 they have crossed, so the previous decision shifts the threshold the wrong
 way. ``loop_weights`` divides by the trip points, so its weights there are
 meaningless, and the loop would lose its excess-delay compensation at these
-crossings. The cause has not been found. It was not seen at the locked
-corners or at the cold and high-supply crossings, and the earlier comparator
-kept them apart at ff_hot_lo_bcs and ff_hot_lo_wcs (+13.7 / -15.3 and
-+9.7 / -10.3 mV). The summing
-nodes were raised to about 0.27 V to give the longer sinks headroom, which
-takes headroom from the ELD pair and the master latch at the low supply, and
-that is the first suspect. At the cold crossings B reaches 1.33 and A falls
+crossings. It was not seen at the locked corners or at the cold and
+high-supply crossings, and the earlier comparator kept them apart at
+ff_hot_lo_bcs and ff_hot_lo_wcs (+13.7 / -15.3 and +9.7 / -10.3 mV). The
+summing nodes had been raised to about 0.27 V to give the longer sinks
+headroom. That left the ELD pair its headroom, but put the latched low
+output below its summing node, so part of the previous decision stayed on
+the master (doc/notes/comparator_eld_memory.rst). At the cold crossings B reaches 1.33 and A falls
 to 0.52 (ff_cold_hi_wcs), outside the ±30% tolerance. These misses are listed
 in signoff/pending, and the modulator has not been run at the crossings.
+
+Comparator and loop weights with MEQ and MLP
+--------------------------------------------
+
+Run with ``signoff sim build/crossings/skashunt.toml comparator`` and
+``signoff sim build/crossings/skashunt.toml loop_weights`` at the six
+crossings on commit aa23a9d (comparator extracted from its layout, the other
+blocks schematic). MEQ and MLP clear the previous decision from the master
+before the next one, and MES was cut to keep the trip points at the locked
+corners (doc/notes/comparator_eld_memory.rst).
+
+================  ==============  ============  ======  ======
+crossing          trip points     regeneration  a_rel   b_rel
+                  (mV)            (ns)
+================  ==============  ============  ======  ======
+ss_cold_lo_bcs    +4.72 / -4.17   0.88          0.90    1.33
+ff_hot_lo_bcs     +3.85 / -3.30   1.10          0.92    1.18
+ff_hot_lo_wcs     +3.61 / -3.04   1.18          0.72    0.68
+ss_hot_lo_wcs     -0.34 / +1.19   1.35          26.48   22.82
+ff_cold_hi_wcs    +6.41 / -6.39   0.65          0.50    0.54
+ss_cold_hi_bcs    +4.17 / -3.87   0.66          1.06    1.53
+================  ==============  ============  ======  ======
+
+The trip points now stay apart with the right sign at five of the six
+crossings, the hot, low-supply ones included. At ss_hot_lo_wcs they are
+still crossed, though by less than before (-0.34 / +1.19 mV against
+-3.19 / +2.97 mV), so the excess-delay compensation is still lost at that
+crossing and the weights there mean nothing. ``loop_weights``, which finds the trip
+points from a slow ramp instead, puts them only 0.2 mV apart there.
+
+A and B stay within ±30% at ff_hot_lo_bcs, where both were outside before,
+and A does at ff_hot_lo_wcs. B is outside at ff_hot_lo_wcs (0.68),
+ss_cold_lo_bcs (1.33) and ss_cold_hi_bcs (1.53), and both are outside at
+ff_cold_hi_wcs (0.50 and 0.54), where the trip points are the largest of all
+corners. The trip points at ss_cold_hi_bcs moved in from +4.69 / -5.22 mV,
+which took its B from 1.29 to 1.53.

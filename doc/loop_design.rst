@@ -55,9 +55,13 @@ and its ELD current of 0.76 uA placed the two trip points at ±11.7 mV on the
 schematic and at +13.7 and -14.3 mV on the extracted comparator (``comparator``
 bench, tt), so Uv was 14 / 0.775 = 18 mV with the layout. The master pair now
 has about 150 uS for a smaller offset at v2 (see the v2 budget below), and the
-extracted comparator's trip points are +4.0 and -4.4 mV at tt, so Uv is about
-5.4 mV. The feed-forward transconductor gives 0.43 mS (``ff_op``, schematic,
-tt), and C2 was scaled with Uv to hold the v2 weight.
+extracted comparator's trip points are +4.4 and -4.0 mV at tt, so Uv is about
+5.4 mV. They hold that value with MEQ and MLP, which clear the previous
+decision from the master, and an ELD current cut to about 0.7 uA
+(doc/notes/comparator_eld_memory.rst). Before them the trip points were
++4.0 and -4.4 mV and a share of the previous decision offset the ELD. The
+feed-forward transconductor gives 0.43 mS (``ff_op``, schematic, tt), and C2
+was scaled with Uv to hold the v2 weight.
 
 Uv is a compromise. A larger Uv asks more Gff of the feed-forward stage for
 the same gm_m. A smaller Uv lets the master latch's offset, referred to v2

@@ -36,9 +36,10 @@ from one channel to another.
    * - Master cascodes, ELD pair and latch
      - MCP, ME1, ML1 | ML2, ME2, MCN, and MCB
    * - Master tails
-     - MET, MES, MLS (15 fingers), MLT, under the middle vss rail
+     - MET, MES, MLS (15 fingers), MLT, under the middle vss rail, and MLP in
+       its own n-well on the right
    * - Master sinks and bias
-     - MN1, MB, MSP | MSN, MBOFF, MIN, MSOFF, MBS
+     - MN1, MB, MSP | MEQ | MSN, MBOFF, MIN, MSOFF, MBS
    * - v2 pair
      - dummy, A | B, B | A, A | B, B | A, dummy
    * - Degeneration
@@ -56,7 +57,12 @@ The sinks MSP and MSN are four 5.8 um fingers at L = 3 um each, which makes
 their row 3.8 um taller than the other rows. Their gates are on sbias, the
 diode MBS of the same length, which MP3 feeds from pb. The sink drains are
 placed between the drains of the v2 pair, because a sink drain under a pair
-drain of the other summing node would overlap it on Metal2.
+drain of the other summing node would overlap it on Metal2. The summing-node
+equalizer MEQ stands on the axis in the gap between the two sinks, and its
+gate drops to the clk track on the axis between the drain columns of MLS, so
+the sinks' sbias tap sits at x = -0.9 um. MLP, which holds lt at vdd while
+CLK is low, has its own n-well right of MLT, with its source and well tap on
+the vdd riser (doc/notes/comparator_eld_memory.rst).
 
 The loads sit in the bank under the lower vss rail, nearest the core, and
 Metal4 risers take mp, mn, sp and sn up to their tracks. A vdd riser runs
@@ -75,8 +81,9 @@ onto mp, mn, sump and sumn balanced:
 - Each differential pair of tracks (sp and sn, mn and mp, sump and sumn) has a
   vss track on each side, so that no pair couples into the next.
 - clkb rises on the axis, where it crosses mp and mn, and sp and sn, alike.
-- The switching tracks et, lt, lx and clkb that cross the sump and sumn risers
-  reach as far on both sides of the axis.
+- The switching tracks et, lt, lx, clk and clkb that cross the sump and sumn
+  risers reach as far on both sides of the axis, and MEQ's gate is tapped on
+  both sides of it.
 - mn lies under mp in their channel, so that the stubs of the slave's gates and
   of the ELD gates run beside each other for the same length on both sides.
 - The A B B A row taps sump, sumn, v2p, v2n, sa and sb at different places,
@@ -90,7 +97,8 @@ estimated.
 Results
 -------
 The rows come from ``signoff run signoff/comparator.toml`` (SIGNOFF PASS) on
-the extracted comparator with the master pair at about 150 uS. The rows of
+the extracted comparator with the master pair at about 150 uS, on commit
+aa23a9d with MEQ and MLP, and on commit 003e721 before them. The rows of
 the previous layout (pair at 65 uS) are kept for comparison. The schematic
 was not simulated in this bench for the current design.
 
@@ -102,10 +110,18 @@ was not simulated in this bench for the current design.
      - slow_cold
      - fast_hot
    * - Regeneration (limit 1.5 ns)
+     - 0.803 ns
+     - 0.948 ns
+     - 0.871 ns
+   * - Trip points at v2
+     - +4.4, -4.0 mV
+     - +4.2, -3.7 mV
+     - +4.7, -4.5 mV
+   * - Regeneration, 003e721
      - 0.717 ns
      - 0.841 ns
      - 0.797 ns
-   * - Trip points at v2
+   * - Trip points at v2, 003e721
      - +4.0, -4.4 mV
      - +3.5, -3.7 mV
      - +3.3, -3.9 mV
@@ -118,11 +134,13 @@ was not simulated in this bench for the current design.
      - +11.1, -10.6 mV
      - +14.6, -15.6 mV
 
-The trip points moved in by a factor of 3.0 to 4.2, more than the factor of
-about 2.3 in gm_m, so the effective ELD weight at v2 is smaller than gm_m
-alone predicts. DRC finds no violation in the kit's KLayout deck, LVS
+On 003e721 the trip points had moved in by a factor of 3.0 to 4.2 against
+the previous layout, more than the factor of about 2.3 in gm_m, because part
+of the previous decision was still on the master at the next edge. MEQ and
+MLP clear it, and MES was cut to 0.42 um to bring the trip points back near
+±4.5 mV (doc/notes/comparator_eld_memory.rst). DRC finds no violation in the kit's KLayout deck, LVS
 matches, and the planted fault (``tests/faults/eld_drains_crossed.patch``)
-is caught. Wiring capacitance is 247.8 fF.
+is caught. Wiring capacitance is 257.3 fF (247.8 fF before MEQ and MLP).
 
 Labels on the wrong metal
 -------------------------

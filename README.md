@@ -28,12 +28,17 @@ sequencer runs in d_cosim, or as its synthesised transistor netlist where the
 row says so. The model is not built yet. Every figure below comes from one
 whole run of `.ci/run` in a fresh clone of commit b95f0a3 (`signoff run` on
 both configurations), on the design with the 150 uS master pair and the split
-C2, and the whole list of what is still open is `signoff/pending`.
+C2, except the rows of comparator regeneration, trip points and weights A and
+B. Those come from `signoff run signoff/comparator.toml` and `signoff sim
+signoff/skashunt.toml loop_weights` on commit aa23a9d, which added MEQ and
+MLP to the comparator (doc/notes/comparator_eld_memory.rst); the rest of CI
+was not rerun on it. The whole list of what is still open is
+`signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| comparator regeneration, 1 mV beyond the conditional trip point, extracted | ≤ 1.5 ns | 0.72 ns | 0.84 ns | 0.80 ns | comparator (both configurations) |
-| conditional trip points at v2, extracted | | +4.0 / -4.4 mV | +3.5 / -3.7 mV | +3.3 / -3.9 mV | comparator |
+| comparator regeneration, 1 mV beyond the conditional trip point, extracted | ≤ 1.5 ns | 0.80 ns | 0.95 ns | 0.87 ns | comparator (both configurations) |
+| conditional trip points at v2, extracted | | +4.4 / -4.0 mV | +4.2 / -3.7 mV | +4.7 / -4.5 mV | comparator |
 | enable to data-valid | ≤ 400 ns | 300.2 ns | 300.3 ns | 300.2 ns | modulator |
 | span, +70% minus -70% of full scale | 137.5 to 142.5% FS | 140.43% FS | 141.52% FS | 141.40% FS | modulator |
 | active power, of which the sequencer | ≤ 1.3 mW (tt) | 1.185 mW, 0.101 mW | 0.906 mW | 1.546 mW | modulator |
@@ -45,8 +50,8 @@ C2, and the whole list of what is still open is `signoff/pending`.
 | v2 peak with 4 mV of Gm-C offset | ≤ 68 mV (project row) | | 20.0 mV | | modulator_offset |
 | comparator and ff_gm offset at v2, 3 sigma | ±12 mV (project row) | mean +1.9 mV, 3 sigma 19.1 mV (up to +21.0 mV), missed | | | cmp_offset (30 samples) |
 | master pair linear range | ≥ 80 mV (project row) | 95 mV | 85 mV | 100 mV | cmp_range |
-| feed-forward weight A over design | 0.7 to 1.3 (project row) | 0.76 | 0.78 | 0.89 | loop_weights |
-| v2 weight B over design | 0.7 to 1.3 (project row) | 0.89 | 0.81 | 1.14 | loop_weights |
+| feed-forward weight A over design | 0.7 to 1.3 (project row) | 0.76 | 0.73 | 0.79 | loop_weights |
+| v2 weight B over design | 0.7 to 1.3 (project row) | 0.89 | 0.76 | 1.01 | loop_weights |
 | Gm-C offset, 3 sigma | ±4 mV | ±1.34 mV | ±1.34 mV | ±1.40 mV | gmc_offset (30 samples) |
 | DAC offset, 3 sigma | ±4 mV | ±0.08 mV | ±0.05 mV | ±0.07 mV | dac_offset (30 samples) |
 | DAC pulse after a change against after a repeat | ±0.2% (project row) | +0.060% | +0.059% | +0.080% | dac_pattern |
