@@ -35,25 +35,25 @@ The table is from a scratch deck of the bench on commit 5092c3f (the design
 of 003e721), with the ELD tail's gate also tied to vss in a second run to
 split the ELD from what is left of the previous decision.
 
-=====================================  ======  =============  =============
-quantity                               tt      ff_hot_lo_wcs  ss_hot_lo_wcs
-=====================================  ======  =============  =============
-ELD current (ME1)                      0.91 uA 0.95 uA        0.76 uA
-MES vds - vdsat                        +136 mV +97 mV         +69 mV
-ME1 vds (on, triode by design)         3.8 mV  7.4 mV         5.8 mV
-ME2 vgs (off)                          +3 mV   -56 mV         -33 mV
-sinks vds - vdsat, CLK low             +108 mV +67 mV         +34 mV
-cascodes vds - vdsat, CLK low          +628 mV +458 mV        +518 mV
-latch pair, CLK low, each finger       60 nA   83 to 110 nA   61 to 87 nA
-sumn, mn while latched (6.9 ns)        0.253,  0.246,         0.235,
-                                       0.280 V 0.239 V        0.254 V
-cascode MCN vds - vdsat, latched       -105 mV -169 mV        -143 mV
-sink MSN vds - vdsat, latched          +53 mV  -6 mV          -15 mV
-sump - sumn, latched                   +16 mV  +36 mV         +27 mV  
-mp - mn at 8.95 ns                     -2.1 mV +14.1 mV       +16.5 mV
-mp - mn at 8.95 ns, ELD tail off       +6.5 mV +22.7 mV       not run
-sump - sumn at 8.95 ns, ELD tail off   +0.5 mV +4.3 mV        not run
-=====================================  ======  =============  =============
+====================================  ========  =============  =============
+quantity                              tt        ff_hot_lo_wcs  ss_hot_lo_wcs
+====================================  ========  =============  =============
+ELD current (ME1)                     0.91 uA   0.95 uA        0.76 uA
+MES vds - vdsat                       +136 mV   +97 mV         +69 mV
+ME1 vds (on, triode by design)        3.8 mV    7.4 mV         5.8 mV
+ME2 vgs (off)                         +3 mV     -56 mV         -33 mV
+sinks vds - vdsat, CLK low            +108 mV   +67 mV         +34 mV
+cascodes vds - vdsat, CLK low         +628 mV   +458 mV        +518 mV
+latch pair, CLK low, each finger      60 nA     83 to 110 nA   61 to 87 nA
+sumn while latched (6.9 ns)           0.253 V   0.246 V        0.235 V
+mn while latched (6.9 ns)             0.280 V   0.239 V        0.254 V
+cascode MCN vds - vdsat, latched      -105 mV   -169 mV        -143 mV
+sink MSN vds - vdsat, latched         +53 mV    -6 mV          -15 mV
+sump - sumn, latched                  +16 mV    +36 mV         +27 mV
+mp - mn at 8.95 ns                    -2.1 mV   +14.1 mV       +16.5 mV
+mp - mn at 8.95 ns, ELD tail off      +6.5 mV   +22.7 mV       not run
+sump - sumn at 8.95 ns, ELD tail off  +0.5 mV   +4.3 mV        not run
+====================================  ========  =============  =============
 
 The ELD moves mp - mn by about -8.6 mV at both tt and ff_hot_lo_wcs, so it
 works as designed. What differs is the rest of the previous decision:
