@@ -56,6 +56,7 @@ let half = 0
 let trip_pos_mv = 0
 let trip_neg_mv = 0
 let step_mv = 0
+let tq = 0
 
 * Find the trip point that follows each previous decision
 let idx = 0
@@ -102,13 +103,18 @@ foreach s 1 -1
     let half = v(vdd)[0]/2
     meas tran dprev find vd at=6.9n
     meas tran tclk when v(clk)=$&half rise=3
+    let tq = 0
     if $o > 0
       meas tran tq when vd=0.6 rise=1 from=9n
     else
       meas tran tq when vd=-0.6 fall=1 from=9n
     end
-    let treg = (tq - tclk)*1e9
     let net_mv = (x - trips[idx])*1000
+    if tq <= tclk
+      echo "case previous $s, overdrive $&net_mv mV: the output never reached 0.6 V"
+      let ok = 0
+    end
+    let treg = (tq - tclk)*1e9
     echo "case previous $s, overdrive $&net_mv mV: previous output $&dprev V, regeneration $&treg ns"
     if dprev*$s < 0.3
       echo "case previous $s: the previous decision did not match"

@@ -101,13 +101,20 @@ machine at about twice its cores, one run of the ``modulator`` bench took
 more than 40 minutes and hit its own time-out. The time-out is now 70
 minutes a run and the bench's 80.
 
-Long tone stopped at the iref pin
----------------------------------
+Runs stopped at the iref pin
+----------------------------
 The long tone at slow_cold stopped 1.0777 us into the run, 0.7 ns after a
 clock edge, with "timestep too small" at node iref (``spectrum`` with the
-sequencer replayed, commit a862e28). The bench fixture sank the reference
-current from the pin with an ideal controlled source, so nothing but the
-mirror gates held the node. The same deck cut to 1.12 us failed at the same
-time again, and with 1 pF from iref to ground it ran through. The fixture
-now gives the pin 1 pF, the chip's bias generator output and its line to the
-IP. A helper had seen the same stop once in a ``cmp_offset`` sample.
+sequencer replayed, commit a862e28), and ``cmp_offset`` stopped the same way
+in 2 of 30 samples at slow_cold. The voltage at iref does not move on the
+clock edges (0.3565 V to four digits in a nominal ``cmp_offset`` run), so
+the node was not disturbed. The bench fixture sank the reference current
+with a current-controlled source whose controlling branch holds the kit
+rppd, so once the latch's edge cut the time step, the copy carried that
+branch's numerical error into iref. A larger ``itl4``, ``rshunt`` or 1 pF on
+the pin did not help (the pin capacitor only moved the stop to 2.7057 us). A
+fixed current source ran through, and so does the fixture now: the copy
+passes a 1 ns low-pass (a current-controlled voltage source, 1 kohm and
+1 pF, and a voltage-controlled current source), which keeps the rppd's
+tracking of the corner. The failing ``cmp_offset`` sample and the tone's
+first 1.12 us at slow_cold then completed.
