@@ -105,10 +105,12 @@ rshn srcn inn 100
 xdut inp inn clk rst_n enable len1 len1 len0 len0 len0 len0 iref dout data_valid vdd 0 skashunt
 
 * Long transient: reltol 1e-3 halves the run time (doc/performance.rst)
+* A 50 ps maximum step: with larger steps ngspice stopped at slow_cold with
+* its time step too small at iref (doc/notes/modulator.rst).
 .options reltol=1e-3
 .control
 %s
-tran 200p %.6e
+tran 200p %.6e 0 50p
 wrdata modulator.dat v(dout) v(data_valid) i(vdd) v(xdut.v2p)-v(xdut.v2n)
 + v(xdut.v1p)-v(xdut.v1n) v(xdut.xff.gp)-v(xdut.xff.gn)
 .endc

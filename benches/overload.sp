@@ -27,8 +27,10 @@ rshn srcn inn 100
 xdut inp inn clk rst_n enable len1 len1 len1 len1 len0 len0 iref dout data_valid vdd 0 skashunt
 
 .options reltol=1e-3
+* A 50 ps maximum step: with larger steps ngspice stopped at slow_cold with
+* its time step too small at iref (doc/notes/modulator.rst).
 .control
-tran 200p 4440n
+tran 200p 4440n 0 50p
 wrdata overload.dat v(dout) v(data_valid) v(xdut.v2p)-v(xdut.v2n)
 .endc
 .end

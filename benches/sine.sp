@@ -27,9 +27,11 @@ rshn srcn inn 100
 xdut inp inn clk rst_n enable len1 len1 len1 len0 len0 len0 iref dout data_valid vdd 0 skashunt
 
 * Long transient: reltol 1e-3 halves the run time (doc/performance.rst)
+* A 50 ps maximum step: with larger steps ngspice stopped at slow_cold with
+* its time step too small at iref (doc/notes/modulator.rst).
 .options reltol=1e-3
 .control
-tran 200p 2420n
+tran 200p 2420n 0 50p
 wrdata sine.dat v(dout) v(data_valid) v(xdut.v2p)-v(xdut.v2n)
 let vdd_level = v(vdd)[0]
 echo "supply_v = $&vdd_level"

@@ -74,13 +74,6 @@ fast_hot (11.8 uA in the project's CI run of commit 4c4f770). The bench does
 not split the current by block. The specification's own power-down row, with
 the clock stopped at fast_hot, is met.
 
-Not run at the crossings
-------------------------
-
-The whole modulator has not been run at the crossings on the current
-design. ``make crossings`` lists the modulator at
-ss_hot_lo_wcs and ss_cold_lo_bcs.
-
 Comparator and loop weights with the 150 uS master pair
 -------------------------------------------------------
 
@@ -114,8 +107,7 @@ summing nodes had been raised to about 0.27 V to give the longer sinks
 headroom. That left the ELD pair its headroom, but put the latched low
 output below its summing node, so part of the previous decision stayed on
 the master (doc/notes/comparator_eld_memory.rst). At the cold crossings B reaches 1.33 and A falls
-to 0.52 (ff_cold_hi_wcs), outside the ±30% tolerance. These misses are listed
-in signoff/pending, and the modulator has not been run at the crossings.
+to 0.52 (ff_cold_hi_wcs), outside the ±30% tolerance.
 
 Comparator and loop weights with MEQ and MLP
 --------------------------------------------
@@ -152,3 +144,32 @@ ss_cold_lo_bcs (1.33) and ss_cold_hi_bcs (1.53), and both are outside at
 ff_cold_hi_wcs (0.50 and 0.54), where the trip points are the largest of all
 corners. The trip points at ss_cold_hi_bcs moved in from +4.69 / -5.22 mV,
 which took its B from 1.29 to 1.53.
+
+Modulator at two crossings
+--------------------------
+
+The whole modulator bench ran at the crossing where the ELD is still lost
+(ss_hot_lo_wcs) and at the one with the largest v2 weight and the least span
+margin in earlier runs (ss_cold_lo_bcs), with ``signoff sim
+build/crossings/skashunt.toml modulator`` on commit 1279a4a (comparator
+extracted from its layout with MEQ and MLP, the other blocks schematic, the
+sequencer replayed). The figures are those of the modulator rows.
+
+==========================  ==============  ==============  ===========
+figure                      ss_hot_lo_wcs   ss_cold_lo_bcs  limit
+==========================  ==============  ==============  ===========
+span                        142.08% FS      138.37% FS      137.5 to 142.5% FS
+enable to data-valid        299.27 ns       299.28 ns       ≤ 400 ns
+active power                0.937 mW        1.052 mW        ≤ 1.3 mW
+sleep error                 0.000% FS       0.000% FS       ≤ 0.5% FS
+Cac stored                  0.308 mV        0.186 mV        ≤ 0.3 mV (project row)
+v2 mean at ±70% FS          +5.2 / -3.5 mV  +8.3 / -7.8 mV
+v2 peak                     8.4 mV          13.7 mV
+==========================  ==============  ==============  ===========
+
+The loop converts at both, the ELD's loss at ss_hot_lo_wcs included, and the
+span is met with 0.42% FS of margin at ss_hot_lo_wcs and 0.87% FS at
+ss_cold_lo_bcs. The offset that Cac stores reaches 0.308 mV at ss_hot_lo_wcs,
+over the project's 0.3 mV row, which is listed in signoff/pending. The
+two runs do not show the loop's stability margin without the ELD, which
+only a long tone at that crossing would show.

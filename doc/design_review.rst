@@ -259,14 +259,14 @@ Review of the first cut
        crossings.
      - major
      - The dump path is a copy of a data switch into a node that a small regulator holds at v1's common mode, and the clock pair's bodies go to vdd, so both hand-overs of a pulse see the same voltages at every input common mode.
-     - ``dac_pulse``: -0.118 to -0.020% of Idac T/2 at the locked corners and the six crossings, and within 0.14% over vin_cm 0 to 0.2 V at the two hot, low-supply crossings (schematic). The span at the crossings is not run yet.
-     - pulse charge done; span at the crossings open
+     - ``dac_pulse``: -0.118 to -0.020% of Idac T/2 at the locked corners and the six crossings, and within 0.14% over vin_cm 0 to 0.2 V at the two hot, low-supply crossings (schematic). ``modulator`` at ss_hot_lo_wcs and ss_cold_lo_bcs (commit 1279a4a): span 142.08 and 138.37% FS, 0.42 and 0.87% FS inside its limits (doc/crossings.rst).
+     - done; the span's margin at ss_hot_lo_wcs stays small
    * - R5
      - A 4096-cycle tone gives 62.5 to 65.7 dB SNDR, set by HD2 and HD3.
      - major
      - HD2 is the DAC's memory (R3). ``make spectrum`` runs the long tone.
-     - ``make spectrum`` (4096 data cycles, bin 4 of 4096, Hann window, 1 MHz band) has not completed at a locked corner on the current design. A tt run was stopped after 139 CPU-minutes of an estimated 4.5 CPU-hours (doc/long_runs.rst).
-     - open, listed in signoff/pending
+     - ``make spectrum`` (4096 data cycles, bin 4 of 4096, Hann window, 1 MHz band) on commit a862e28: 64.16 dB at tt (HD2 -69.16, HD3 -65.60 dBc) and 68.50 dB at fast_hot (HD2 -70.42, HD3 -68.97 dBc); at slow_cold ngspice stopped with its time step too small at iref (doc/long_runs.rst).
+     - tt below the 66 dB aim, slow_cold open, listed in signoff/pending
    * - R6
      - Front-end noise is 19.1 to 20.4 nV/rtHz at the hot, low-supply
        crossings against 15.
@@ -296,7 +296,7 @@ Review of the first cut
        it at the locked corners. A feed-forward stage that tracks the ELD
        over the crossings is not built (doc/loop_design.rst).
      - ``loop_weights``: A and B over their design values from block
-       simulations at each corner and crossing. With the extracted comparator and the reworked DAC: A 0.56, 0.61 and 0.57 and B 0.84, 0.82 and 0.92 times their design values at tt, slow_cold and fast_hot. ``ff_op`` at the six crossings gives Gff from 0.30 to 0.56 mS, a spread that A follows. With the 150 uS master pair: A 0.76, 0.78 and 0.89 (rows met) and B 0.89, 0.81 and 1.14 at tt, slow_cold and fast_hot. At the crossings A and B leave ±30% at ff_cold_hi_wcs and ss_cold_lo_bcs, and at 125 C and 1.08 V the ELD trip points close or cross (doc/crossings.rst).
+       simulations at each corner and crossing. With the extracted comparator and the reworked DAC: A 0.56, 0.61 and 0.57 and B 0.84, 0.82 and 0.92 times their design values at tt, slow_cold and fast_hot. ``ff_op`` at the six crossings gives Gff from 0.30 to 0.56 mS, a spread that A follows. With the 150 uS master pair: A 0.76, 0.78 and 0.89 (rows met) and B 0.89, 0.81 and 1.14 at tt, slow_cold and fast_hot. With MEQ and MLP in the master (commit aa23a9d): A 0.76, 0.73 and 0.79 and B 0.89, 0.76 and 1.01. At the crossings the ELD trip points now stay apart at five of six, but cross at ss_hot_lo_wcs, and A or B leave ±30% at ff_hot_lo_wcs, ss_cold_lo_bcs, ss_cold_hi_bcs and ff_cold_hi_wcs (doc/crossings.rst).
      - locked corners met; crossings missed, listed
    * - R10
      - ``dac_noise`` finds no operating point at ss, -40 C, bcs.
@@ -308,5 +308,5 @@ Review of the first cut
      - After +110% FS a step to +50% needs about 170 cycles to settle.
      - minor
      - ``make overload`` records it (doc/long_runs.rst).
-     - On the 65 uS comparator: 152 cycles at tt and 176 at fast_hot; at slow_cold the plain 64-cycle mean of the settled stream leaves ±5% FS, so the measure found no recovery. Not rerun with the faster comparator.
-     - open, listed in signoff/pending
+     - ``make overload`` with a triangular-weighted 64-cycle mean: 195, 210 and 183 cycles at tt, slow_cold and fast_hot (tt and fast_hot on commit 1fccd3b, slow_cold on 1279a4a, doc/long_runs.rst). A plain mean found no recovery at slow_cold, because it keeps about one bit of quantisation error.
+     - done

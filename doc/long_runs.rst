@@ -11,46 +11,62 @@ Overload recovery
 The ``overload`` bench drives +110% of full scale for the first 512
 data-valid cycles of a 1024-cycle burst, then steps the input to +50% in
 10 ns. It prints the triangular-weighted mean during the overload, v2's peak
-and the cycles from the step until every later 64-cycle mean of the
-bitstream stays within 5% of full scale of +50%.
+and the cycles from the step until every later 64-cycle triangular-weighted
+mean of the bitstream stays within 5% of full scale of +50%. A window that
+still holds bits from before the step counts, as in a decimation filter, so
+a clean step of the ideal stream already takes about 56 cycles.
 
-The runs were ``signoff sim build/long/skashunt.toml overload --corner tt``
-and ``--corner slow_cold,fast_hot``, the commands that ``make overload``
-gives, on the circuit of commit 4c4f770 (the 65 uS comparator, extracted,
-with the other blocks schematic), before the faster comparator and the split
-C2.
+The runs were ``signoff sim build/long/skashunt.toml overload`` at each
+corner, the command that ``make overload`` gives, with the comparator
+extracted and the other blocks schematic. tt and fast_hot ran on commit
+1fccd3b (the comparator before MEQ and MLP were added, the sequencer
+replayed). slow_cold stopped there with a time step too small at iref
+(doc/notes/modulator.rst) and was run again on commit 1279a4a.
 
-==========  =============  ========  ==========  ===============
-corner      mean in        v2 peak   recovery    mean of the
-            overload                             last 256 cycles
-==========  =============  ========  ==========  ===============
-tt          +1.000 FS      939 mV    152 cycles  +0.501 FS
-slow_cold   +1.000 FS      887 mV    none found  +0.504 FS
-fast_hot    +1.000 FS      945 mV    176 cycles  +0.504 FS
-==========  =============  ========  ==========  ===============
+==========  ==========  =============  ========  ==========  ===============
+corner      commit      mean in        v2 peak   recovery    mean of the
+                        overload                             last 256 cycles
+==========  ==========  =============  ========  ==========  ===============
+tt          1fccd3b     +1.000 FS      942 mV    195 cycles  +0.5025 FS
+slow_cold   1279a4a     +1.000 FS      892 mV    210 cycles  +0.5074 FS
+fast_hot    1fccd3b     +1.000 FS      948 mV    183 cycles  +0.5045 FS
+==========  ==========  =============  ========  ==========  ===============
 
-The recovery count includes the 64 cycles of the first full window after the
-step. During the overload the bitstream is all ones and v2 is driven to about
-0.9 V differential, so the loop restarts from a clipped state after the step.
+During the overload the bitstream is all ones and v2 is driven to about
+0.9 V differential, so the loop restarts from a clipped state after the
+step and needs about 130 cycles more than a clean step.
 
-At slow_cold the measure found no recovery, because the plain 64-cycle mean
-of the settled stream still leaves ±5% of full scale near the end of the
-record, although the mean of the last 256 cycles is +0.504 FS and 64-cycle
-means taken every 32 cycles lie within 0.032 FS of +0.5 from 128 cycles after
-the step onward (a read of the bench's own ``overload.dat``). A plain mean over
-64 cycles carries about one bit of quantisation error, which is close to the
-tolerance, so the measure needs a weighted window before it can state the
-recovery at every corner. This is listed in signoff/pending.
+An earlier run on commit 4c4f770 (the 65 uS comparator) took a plain 64-cycle
+mean. It gave 152 and 176 cycles at tt and fast_hot and found no recovery at
+slow_cold, because the plain mean of a second-order stream keeps about one
+bit of quantisation error over 64 cycles, close to the 5% tolerance. The
+measure now weights the window with a triangle (``measure.bitstream.
+recovery_cycles``), and its counts are not comparable with those of the
+plain mean.
 
 Long tone
 ---------
 
 The ``spectrum`` bench converts a -3 dBFS tone at bin 4 of a 4096-cycle
-record (Hann window, 1 MHz band) and prints SNDR, HD2 and HD3. A run at tt
-on the circuit of commit 4c4f770 (``signoff sim build/long/skashunt.toml
-spectrum --corner tt``) was stopped after 139 CPU-minutes, because it would have passed its
-240-minute time-out with CI sharing the machine. Scaled from the overload
-run (68 CPU-minutes for about 1100 cycles at tt), the tone's 4200 cycles take
-about 4.5 CPU-hours a corner, so the time-out is now 600 minutes. No SNDR
-figure exists yet for the present design, and the row stays listed in
-signoff/pending.
+record (244 kHz, Hann window, 1 MHz band of 16 bins) and prints SNDR, HD2
+and HD3. Transient runs hold no thermal noise, so the SNDR is that of
+quantisation and distortion alone. The runs were ``make spectrum``
+(``signoff sim build/long/skashunt.toml spectrum``) on commit a862e28, the
+comparator before MEQ and MLP, extracted, with the other blocks schematic
+and the sequencer replayed. Each took about 2 h 10 min with other runs
+sharing the machine.
+
+==========  =========  ==========  ==========
+corner      SNDR       HD2         HD3
+==========  =========  ==========  ==========
+tt          64.16 dB   -69.16 dBc  -65.60 dBc
+slow_cold   stopped    stopped     stopped
+fast_hot    68.50 dB   -70.42 dBc  -68.97 dBc
+==========  =========  ==========  ==========
+
+fast_hot meets the 66 dB aim. tt misses it by 1.8 dB, and its third
+harmonic sets it. At slow_cold ngspice stopped with its time step too small
+at iref, at 1.0777 us in this run, and again at 2.7057 and 2.0006 us in runs
+with the bench's reference fixture changed (doc/notes/modulator.rst), so no
+figure exists there. The tone has not been run on the comparator with MEQ
+and MLP. These misses are listed in signoff/pending.

@@ -103,18 +103,21 @@ minutes a run and the bench's 80.
 
 Runs stopped at the iref pin
 ----------------------------
-The long tone at slow_cold stopped 1.0777 us into the run, 0.7 ns after a
-clock edge, with "timestep too small" at node iref (``spectrum`` with the
-sequencer replayed, commit a862e28), and ``cmp_offset`` stopped the same way
-in 2 of 30 samples at slow_cold. The voltage at iref does not move on the
-clock edges (0.3565 V to four digits in a nominal ``cmp_offset`` run), so
-the node was not disturbed. The bench fixture sank the reference current
-with a current-controlled source whose controlling branch holds the kit
-rppd, so once the latch's edge cut the time step, the copy carried that
-branch's numerical error into iref. A larger ``itl4``, ``rshunt`` or 1 pF on
-the pin did not help (the pin capacitor only moved the stop to 2.7057 us). A
-fixed current source ran through, and so does the fixture now: the copy
-passes a 1 ns low-pass (a current-controlled voltage source, 1 kohm and
-1 pF, and a voltage-controlled current source), which keeps the rppd's
-tracking of the corner. The failing ``cmp_offset`` sample and the tone's
-first 1.12 us at slow_cold then completed.
+Once the sequencer was replayed, the long tone at slow_cold stopped 1.0777 us
+into the run, 0.7 ns after a clock edge, with "timestep too small" at node
+iref (``spectrum``, commit a862e28), the overload run at slow_cold stopped
+the same way at 3.67 us, and ``cmp_offset`` stopped in 2 of 30 samples at
+slow_cold. The voltage at iref does not move on the clock edges (0.3565 V to
+four digits in a nominal ``cmp_offset`` run), so the node is not disturbed,
+and the cause has not been found.
+
+Changes that only moved the stop: 1 pF on the pin (stop at 2.7057 us), a
+1 ns low-pass in the bench's copy of the reference current (stop at
+2.0006 us), ``itl4=100`` and ``rshunt=1e12`` (stops at 1.0777 and 0.414 us).
+A 50 ps maximum time step ran the tone at slow_cold to 4 us without a stop
+(109 time points a cycle against 80, a trial of commit 1279a4a), so the
+replayed transients now take it. The low-pass stayed in the fixture, with a
+noiseless resistor. Before its resistor was made noiseless it added about
+4 pA/rtHz to the reference, which raised the ``noise`` bench's total in the
+CI run of commit 1279a4a (12.67, 11.15 and 14.98 nV/rtHz at tt, slow_cold
+and fast_hot).
