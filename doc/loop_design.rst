@@ -162,6 +162,12 @@ offset, however, misses its own row, 19.1 mV at 3 sigma (21.0 mV
 on the positive side) against ±12 mV, so ``cmp_offset_v2`` stays open. It was
 about 33 mV before (12 schematic samples).
 
+With MEQ and MLP added to the master (doc/notes/comparator_eld_memory.rst)
+and the offset ramp at 0.6 mV a step, the CI run of commit b2972e7 gave a
+mean of +2.0 mV and a sigma of 6.67 mV at tt (up to +22.0 mV at 3 sigma),
+and at slow_cold a v2 peak of 20.1 mV and a span of 142.02% FS with the
+4 mV offset. The budget's conclusions stand.
+
 Trial decks of the schematic comparator, with mismatch on one group of
 devices at a time, split the sigma at v2 as follows: the master latch about
 5.8 mV, the sinks 2 to 3 mV, the v2 pair about 1.6 mV, the feed-forward

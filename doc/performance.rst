@@ -129,7 +129,13 @@ With the replay delayed by 1 ns to match d_cosim, the first 11 data-valid
 bits of the trial were the same, and the streams then parted, because the
 edges of the two runs still differ by about 10 ps and the loop follows any
 small difference. Wake-time figures taken with the replay are therefore
-about 1 ns shorter than those taken with d_cosim.
+about 1 ns shorter than those taken with d_cosim (299.2 against 300.2 ns in
+the modulator bench at tt).
+
+The replayed transients now also cap the time step at 50 ps, because with
+larger steps ngspice stopped at slow_cold with its time step too small at
+iref (doc/notes/modulator.rst). In a 4 us trial of the tone at slow_cold
+this took 109 time points a cycle against 80.
 
 Mismatch benches
 ================
@@ -185,3 +191,46 @@ way with v2 at about +17 mV (627 ns, in a run of samples 1 to 9 with
 ``--samples 9``), so the shorter ramp did not cause it, and it remains open.
 On samples 1 to 8 the new deck moved the offset by -0.09 to +0.21 mV. The old
 deck was not run at fast_hot.
+
+CI after the replay
+===================
+
+A whole ``.ci/run`` in a fresh clone of commit 1279a4a with an empty HOME,
+on this 8-core machine, passed in 2482 s, against 4820 s for commit b95f0a3.
+It had the sequencer replayed without the 50 ps step cap, and the shorter
+mismatch benches. Two long tones, an overload run, the modulator at two
+crossings and two trial runs shared the machine for most of it. Its longest benches, wall time each:
+
+=================  ===========  ==========================
+bench              corners      wall time
+=================  ===========  ==========================
+modulator          each corner  21 to 26 min, in parallel
+sine               tt           26 min
+cmp_offset         30 samples   24 CPU-min
+dac_offset         30 samples   9 to 20 CPU-min a corner
+powerdown_clocked  slow_cold    14 min
+powerdown          fast_hot     14 min
+comparator         each corner  10 to 11 min
+=================  ===========  ==========================
+
+The modulator bench at slow_cold waits for its sequencer power run, the
+synthesised netlist at transistor level, which now outlasts the bursts.
+
+With the 50 ps step cap, a whole ``.ci/run`` in a fresh clone of commit
+b2972e7 with an empty HOME passed in 2212 s, with nothing else running on the
+machine:
+
+=================  ===========  ==========================
+bench              corners      wall time
+=================  ===========  ==========================
+sine               tt           24 min
+modulator          each corner  19 to 22 min, in parallel
+cmp_offset         30 samples   20 CPU-min
+dac_offset         30 samples   9 to 14 CPU-min a corner
+powerdown_clocked  slow_cold    12 min
+powerdown          fast_hot     11 min
+comparator         each corner  9 min
+=================  ===========  ==========================
+
+The whole of CI still misses its 30-minute aim, and the sine run its
+15 minutes, which is listed in signoff/pending.

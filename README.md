@@ -25,47 +25,44 @@ The comparator is drawn and extracted (C only), and every bench of the
 modulator simulates its extraction. The other analog blocks are their
 xschem schematics with estimated wire loads, the top level is SPICE and the
 sequencer is its RTL, replayed from PWL sources in the long transients, or
-its synthesised transistor netlist where the row says so. The model is not built yet. Every figure below comes from one
-whole run of `.ci/run` in a fresh clone of commit b95f0a3 (`signoff run` on
-both configurations), on the design with the 150 uS master pair and the split
-C2, except the rows of comparator regeneration, trip points and weights A and
-B. Those come from `signoff run signoff/comparator.toml` and `signoff sim
-signoff/skashunt.toml loop_weights` on commit aa23a9d, which added MEQ and
-MLP to the comparator (doc/notes/comparator_eld_memory.rst); the rest of CI
-was not rerun on it. The whole list of what is still open is
-`signoff/pending`.
+its synthesised transistor netlist where the row says so. The model is not
+built yet. Every figure in the table comes from one whole run of `.ci/run`
+in a fresh clone of commit b2972e7 with an empty HOME (`signoff run` on both
+configurations, 2212 s on this 8-core machine), on the comparator with MEQ
+and MLP (doc/notes/comparator_eld_memory.rst). The whole list of what is
+still open is `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| comparator regeneration, 1 mV beyond the conditional trip point, extracted | ≤ 1.5 ns | 0.80 ns | 0.95 ns | 0.87 ns | comparator (both configurations) |
-| conditional trip points at v2, extracted | | +4.4 / -4.0 mV | +4.2 / -3.7 mV | +4.7 / -4.5 mV | comparator |
-| enable to data-valid | ≤ 400 ns | 300.2 ns | 300.3 ns | 300.2 ns | modulator |
-| span, +70% minus -70% of full scale | 137.5 to 142.5% FS | 140.43% FS | 141.52% FS | 141.40% FS | modulator |
-| active power, of which the sequencer | ≤ 1.3 mW (tt) | 1.185 mW, 0.101 mW | 0.906 mW | 1.546 mW | modulator |
-| +70% FS after a short sleep against a long one | ≤ 0.5% FS (project row) | 0.012% FS | 0.000% FS | 0.036% FS | modulator |
-| offset that the coupling capacitors keep from reset | ≤ 0.3 mV (project row) | 0.108 mV | 0.162 mV | 0.113 mV | modulator |
-| v2 mean at +70% / -70% FS | | +6.7 / -7.1 mV | +6.0 / -6.2 mV | +6.7 / -7.2 mV | modulator |
-| -3 dBFS tone amplitude error | ≤ 2.5% FS (tt) | 0.58% FS | | | sine |
-| span with 4 mV of Gm-C offset | 137.5 to 142.5% FS | | 141.41% FS | | modulator_offset |
-| v2 peak with 4 mV of Gm-C offset | ≤ 68 mV (project row) | | 20.0 mV | | modulator_offset |
-| comparator and ff_gm offset at v2, 3 sigma | ±12 mV (project row) | mean +1.9 mV, 3 sigma 19.1 mV (up to +21.0 mV), missed | | | cmp_offset (30 samples) |
+| comparator regeneration, 1 mV beyond the conditional trip point, extracted | ≤ 1.5 ns | 0.80 ns | 0.95 ns | 0.88 ns | comparator (both configurations) |
+| conditional trip points at v2, extracted | | +4.4 / -4.0 mV | +4.2 / -3.7 mV | +4.2 / -4.5 mV | comparator |
+| enable to data-valid | ≤ 400 ns | 299.2 ns | 299.3 ns | 299.2 ns | modulator |
+| span, +70% minus -70% of full scale | 137.5 to 142.5% FS | 140.75% FS | 142.01% FS | 141.63% FS | modulator |
+| active power, of which the sequencer | ≤ 1.3 mW (tt) | 1.193 mW, 0.101 mW | 0.913 mW | 1.558 mW | modulator |
+| +70% FS after a short sleep against a long one | ≤ 0.5% FS (project row) | 0.000% FS | 0.012% FS | 0.024% FS | modulator |
+| offset that the coupling capacitors keep from reset | ≤ 0.3 mV (project row) | 0.106 mV | 0.170 mV | 0.105 mV | modulator |
+| v2 mean at +70% / -70% FS | | +7.1 / -6.5 mV | +6.9 / -6.2 mV | +7.3 / -7.2 mV | modulator |
+| -3 dBFS tone amplitude error | ≤ 2.5% FS (tt) | 0.74% FS | | | sine |
+| span with 4 mV of Gm-C offset | 137.5 to 142.5% FS | | 142.02% FS | | modulator_offset |
+| v2 peak with 4 mV of Gm-C offset | ≤ 68 mV (project row) | | 20.1 mV | | modulator_offset |
+| comparator and ff_gm offset at v2, 3 sigma | ±12 mV (project row) | mean +2.0 mV, sigma 6.67 mV, up to +22.0 mV, missed | | | cmp_offset (30 samples) |
 | master pair linear range | ≥ 80 mV (project row) | 95 mV | 85 mV | 100 mV | cmp_range |
 | feed-forward weight A over design | 0.7 to 1.3 (project row) | 0.76 | 0.73 | 0.79 | loop_weights |
 | v2 weight B over design | 0.7 to 1.3 (project row) | 0.89 | 0.76 | 1.01 | loop_weights |
-| Gm-C offset, 3 sigma | ±4 mV | ±1.34 mV | ±1.34 mV | ±1.40 mV | gmc_offset (30 samples) |
-| DAC offset, 3 sigma | ±4 mV | ±0.08 mV | ±0.05 mV | ±0.07 mV | dac_offset (30 samples) |
+| Gm-C offset, 3 sigma | ±4 mV | ±1.44 mV | ±1.44 mV | ±1.49 mV | gmc_offset (30 samples) |
+| DAC offset, 3 sigma | ±4 mV | ±0.10 mV | ±0.08 mV | ±0.09 mV | dac_offset (30 samples) |
 | DAC pulse after a change against after a repeat | ±0.2% (project row) | +0.060% | +0.059% | +0.080% | dac_pattern |
 | CMFB phase margin | ≥ 45 degrees | 57.0 | 56.0 | 61.3 | gmc_loop |
-| Gm-C common-mode start-up | ≤ 200 ns | 130.6 ns | 186.3 ns | 141.9 ns | startup |
+| Gm-C common-mode start-up | ≤ 200 ns | 130.6 ns | 186.3 ns | 141.8 ns | startup |
 | front-end noise at the shunt, 100 kHz (.noise estimate) | ≤ 15 nV/rtHz (project row) | 11.91 | 10.70 | 13.69 | noise |
 | power-down current, clock stopped, sequencer as transistors | ≤ 10 uA (fast_hot) | | | 8.57 uA | powerdown |
-| power-down current, clock running | ≤ 10 uA at tt (project row) | 5.03 uA | 4.52 uA | 11.82 uA | powerdown_clocked |
+| power-down current, clock running | ≤ 10 uA at tt (project row) | 5.02 uA | 4.52 uA | 11.83 uA | powerdown_clocked |
 | model SNDR, model agreement, sequencer rows | | not built yet | | | |
 
 Gm-C and DAC offsets are referred to the shunt, the comparator's to v2. The
 powerdown_clocked row binds at tt only and prints the other corners.
 
-The wake-time stretch goal of 200 ns is missed (300 ns), because N_bias and
+The wake-time stretch goal of 200 ns is missed (299 ns), because N_bias and
 N_settle are 40 and 32 cycles.
 
 The noise of the front end is an estimate from `.noise`, since the circuit
@@ -73,6 +70,12 @@ is clocked: the `noise` bench sums the input network, the Gm-C integrator and
 the DAC with its bias (nV/rtHz at the shunt, schematic, table above), and
 stays within 15 at the six range crossings too (10.4 to 14.5, run with the
 earlier C2 of two grounded halves of 2.8 pF, doc/notes/gmc_integrator.rst).
+
+Runs outside CI are recorded in doc/long_runs.rst and doc/crossings.rst. The
+long tone at -3 dBFS (4096 cycles, comparator before MEQ and MLP) gives
+64.16 dB SNDR at tt and 68.50 dB at fast_hot, and stopped at slow_cold. After
++110% of full scale a step to +50% settles within 5% of full scale in 195,
+210 and 183 cycles at tt, slow_cold and fast_hot.
 
 ## Pins
 
