@@ -153,7 +153,8 @@ latched state at CLK rise favours the previous decision
 125 C has barely started, so it is the next suspect. That has not been
 checked.
 
-Note that the ``comparator`` bench prints a regeneration of 0 ns when the
-master output never reaches 0.6 V within its window, because the failed
-measurement leaves the time at its start value, and the row then passes.
-Several scratch variants above hit this. The bench was not changed.
+The ``comparator`` bench printed a regeneration of 0 ns when the master
+output never reached 0.6 V within its window, because the failed measurement
+left the time at its start value, and the row then passed. Several scratch
+variants above hit this. The bench now reports such a case and prints a
+regeneration of 1000 ns, which fails the row (commit 1279a4a).
