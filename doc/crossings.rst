@@ -173,3 +173,33 @@ ss_cold_lo_bcs. The offset that Cac stores reaches 0.308 mV at ss_hot_lo_wcs,
 over the project's 0.3 mV row, which is listed in signoff/pending. The
 two runs do not show the loop's stability margin without the ELD, which
 only a long tone at that crossing would show.
+
+Comparator blocks, start-up and clocked power-down with MEQ and MLP
+--------------------------------------------------------------------
+
+Run with ``signoff sim build/crossings/skashunt.toml cmp_range cmp_offset
+startup powerdown_clocked`` at the six crossings on commit be01b47 (the
+design of the CI run of b2972e7, comparator extracted, other blocks
+schematic, ``cmp_offset`` with 30 mismatch samples at each crossing).
+
+================  ============  ====================================  ==========  ==========
+crossing          linear range  comparator and ff_gm offset at v2     Gm-C CM     clocked
+                                (mean, sigma, 3-sigma band)           start-up    power-down
+================  ============  ====================================  ==========  ==========
+ss_cold_lo_bcs    85 mV         +2.04, 6.81, -18.4 to +22.5 mV        161.5 ns    4.91 uA
+ff_hot_lo_bcs     90 mV         +1.92, 7.08, -19.3 to +23.1 mV (29)   158.1 ns    10.24 uA
+ff_hot_lo_wcs     95 mV         +1.75, 6.42, -17.5 to +21.0 mV (29)   166.1 ns    10.00 uA
+ss_hot_lo_wcs     85 mV         +2.59, 7.63, -20.3 to +25.5 mV (29)   183.6 ns    5.34 uA
+ff_cold_hi_wcs    100 mV        +1.04, 5.28, -14.8 to +16.9 mV        172.0 ns    5.24 uA
+ss_cold_hi_bcs    95 mV         +1.64, 6.16, -16.8 to +20.1 mV        114.8 ns    5.43 uA
+================  ============  ====================================  ==========  ==========
+
+The master pair's linear range holds its 80 mV row and the Gm-C common mode
+starts within 200 ns at every crossing. The comparator's offset misses the
+±12 mV budget at every crossing, as at tt (listed in signoff/pending as
+``cmp_offset_v2``). Sample 6 has the largest offset of the 30. At the three
+hot, low-supply crossings its upper trip point lies beyond the bench's
++30 mV ramp, so it prints no offset there and the band comes from the other
+29 samples. At ss_cold_lo_bcs the same sample trips at about +19 and
++29 mV. The clocked power-down current is as before the comparator change,
+10.24 uA at ff_hot_lo_bcs against the project's 10 uA, which binds at tt.
