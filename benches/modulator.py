@@ -9,9 +9,10 @@
 # sleep again.
 #
 # The sequencer is its RTL replayed on each run's own clock and pins
-# (scripts/sequencer_replay.py). Its inputs are all bench sources, so this
-# gives the co-simulation's outputs without a restart of the analog step at
-# every clock edge.
+# (scripts/sequencer_replay.py). Its inputs are all bench sources, so its
+# outputs are known before the run, and the analog step is not restarted at
+# every clock edge as in d_cosim. Its outputs change at the clock edge, where
+# d_cosim delivered them 1 ns later (doc/performance.rst).
 #
 # With --gmc-offset the Gm-C integrator's input device on the v1p side gets
 # that threshold shift (ngspice alter of its delvto), so that the loop
