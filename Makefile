@@ -135,8 +135,8 @@ overload: all $(LONG)
 # Each block's shortest bench at the range crossings, and the whole modulator
 # at the two crossings where the span has least margin
 CROSSINGS := ss_cold_lo_bcs,ff_hot_lo_bcs,ff_hot_lo_wcs,ss_hot_lo_wcs,ff_cold_hi_wcs,ss_cold_hi_bcs
-CROSSING_BENCHES := comparator cmp_range cmp_offset gmc_loop startup gmc_ac gmc_op gmc_noise ff_op \
-                    dac_pulse dac_noise powerdown_clocked
+CROSSING_BENCHES := comparator cmp_range cmp_offset loop_weights gmc_loop startup gmc_ac gmc_op gmc_noise ff_op \
+                    dac_pulse dac_noise dac_pattern noise powerdown_clocked
 CROSSING_MODULATOR := ss_hot_lo_wcs,ss_cold_lo_bcs
 
 crossings: all

@@ -20,59 +20,58 @@ ff_cold_hi_wcs    ff       1.32 V  -40 C  wcs        0 V
 ss_cold_hi_bcs    ss       1.32 V  -40 C  bcs        0 V
 ================  =======  ======  =====  =========  ======
 
-Comparator and feed-forward stage
----------------------------------
+Gm-C integrator, feed-forward stage, DAC and noise
+--------------------------------------------------
 
-Run with ``signoff sim build/crossings/skashunt.toml comparator cmp_range
-ff_op`` at the six crossings, the comparator extracted from its layout, the
-other blocks schematic.
+Run with ``signoff sim build/crossings/skashunt.toml gmc_ac gmc_op gmc_loop
+gmc_noise ff_op dac_pulse dac_noise dac_pattern noise`` at the six crossings
+on commit dbdc9b4 (schematic, C2 of two grounded halves of 2.8 pF and a
+floating 2.9 pF). The Gm-C figures are with its real load.
 
-================  ==============  ==============  ========  ===========  ======
-crossing          trip points     regeneration    linear    Gff          Cac
-                  (mV)            (ns)            range     (mS)         corner
-================  ==============  ==============  ========  ===========  ======
-ss_cold_lo_bcs    +11.5 / -12.7   0.91            90 mV     0.51         54 kHz
-ff_hot_lo_bcs     +13.7 / -15.3   1.24            110 mV    0.36         78 kHz
-ff_hot_lo_wcs     +9.7 / -10.3    1.29            110 mV    0.32         39 kHz
-ss_hot_lo_wcs     not found       none            100 mV    0.30         39 kHz
-ff_cold_hi_wcs    +14.8 / -15.9   0.64            105 mV    0.52         27 kHz
-ss_cold_hi_bcs    +11.7 / -13.2   0.66            100 mV    0.56         53 kHz
-================  ==============  ==============  ========  ===========  ======
+================  ========  ========  =========  =========  =======  =========
+crossing          Gm-C DC   Gm-C      Gm-C       sink       CMFB     Gff
+                  gain      pole      unity      margin     phase
+                                      gain                  margin
+================  ========  ========  =========  =========  =======  =========
+ss_cold_lo_bcs    55.3 dB   80 kHz    46.7 MHz   49.0 mV    57.4     0.51 mS
+ff_hot_lo_bcs     50.0 dB   104 kHz   32.9 MHz   33.2 mV    64.0     0.35 mS
+ff_hot_lo_wcs     51.6 dB   64 kHz    24.5 MHz   43.8 mV    63.4     0.31 mS
+ss_hot_lo_wcs     50.2 dB   69 kHz    22.2 MHz   15.0 mV    66.7     0.30 mS
+ff_cold_hi_wcs    56.8 dB   51 kHz    35.1 MHz   101.6 mV   52.0     0.51 mS
+ss_cold_hi_bcs    56.5 dB   71 kHz    47.1 MHz   69.4 mV    52.3     0.56 mS
+================  ========  ========  =========  =========  =======  =========
 
-At ss, 125 C and 1.08 V with wcs passives the master latch never reached
-0.6 V of differential output within the bench's window after the clock edge
-for 1 mV of overdrive, so the comparator misses its regeneration row there.
-The hot, low-supply crossings are also the slowest elsewhere (1.24 and
-1.29 ns against 1.5 ns). This case is listed in signoff/pending.
+The pole stays below 0.3 MHz and the CMFB phase margin above 45 degrees at
+every crossing (R7 and R8). The unity-gain frequency
+ranges from 22.2 MHz (-35%) at ss_hot_lo_wcs to 47.1 MHz (+37%) at
+ss_cold_hi_bcs. At the locked corners it is 34.3, 33.2 and 33.6 MHz at tt,
+slow_cold and fast_hot (``signoff sim signoff/skashunt.toml gmc_ac``, same
+commit). Gm is set through R_ref's rppd and falls with temperature,
+while C2 is MIM, so the v2 weight follows. This spread is listed in
+signoff/pending. The feed-forward transconductance spans 0.30 to 0.56 mS,
+because the ff_gm pair works in weak inversion with light degeneration, so
+its gm follows 1/T.
 
-The feed-forward transconductance spans 0.30 to 0.56 mS, because the ff_gm
-pair works in weak inversion with light degeneration, so its gm follows
-1/T. This is the spread behind design review R9.
+================  ===========  ===========  ========  ===========  ===========
+crossing          DAC pulse    DAC memory   Idac      DAC noise    front-end
+                  charge                              at shunt     noise at
+                                                                   shunt
+================  ===========  ===========  ========  ===========  ===========
+ss_cold_lo_bcs    -0.020%      +0.024%      139.1 uA  4.74 nV      10.44 nV
+ff_hot_lo_bcs     -0.106%      +0.070%      136.9 uA  5.59 nV      13.76 nV
+ff_hot_lo_wcs     -0.109%      +0.043%      112.2 uA  4.74 nV      14.03 nV
+ss_hot_lo_wcs     -0.023%      +0.040%      111.5 uA  4.77 nV      14.45 nV
+ff_cold_hi_wcs    -0.117%      +0.055%      115.8 uA  3.97 nV      10.43 nV
+ss_cold_hi_bcs    -0.096%      +0.066%      140.9 uA  4.82 nV      10.41 nV
+================  ===========  ===========  ========  ===========  ===========
 
-Power-down with the clock running
----------------------------------
-
-Run with ``signoff sim build/crossings/skashunt.toml powerdown_clocked`` at
-the six crossings on commit d8c5f1b (schematic, the sequencer as its
-synthesised transistor netlist). The clock runs at 250 MHz while enable is
-low.
-
-================  ==========
-crossing          supply
-================  ==========
-ss_cold_lo_bcs    4.9 uA
-ff_hot_lo_bcs     10.2 uA
-ff_hot_lo_wcs     10.0 uA
-ss_hot_lo_wcs     5.3 uA
-ff_cold_hi_wcs    5.2 uA
-ss_cold_hi_bcs    5.4 uA
-================  ==========
-
-The project's row holds 10 uA at tt, where the current is 5.0 uA. At the two
-fast, hot crossings with 1.08 V the current reaches 10.2 and 10.0 uA, as at
-fast_hot (11.8 uA in the project's CI run of commit 4c4f770). The bench does
-not split the current by block. The specification's own power-down row, with
-the clock stopped at fast_hot, is met.
+The pulse charge is in % of Idac T/2 (row ±0.4%), the memory is a pulse
+after a change of decision against one after a repeat (``dac_pattern``, row
+±0.2%), and the noise densities are per rtHz at 100 kHz, estimates from
+``.noise`` of the clocked circuit. The front-end total (input network, DAC
+and Gm-C) stays within its 15 nV/rtHz at every crossing, with 0.55 nV/rtHz
+of margin at ss_hot_lo_wcs, where the Gm-C gives 10.39 nV/rtHz and the input
+network 8.83 nV/rtHz of it.
 
 Comparator and loop weights with the 150 uS master pair
 -------------------------------------------------------
@@ -201,5 +200,10 @@ starts within 200 ns at every crossing. The comparator's offset misses the
 hot, low-supply crossings its upper trip point lies beyond the bench's
 +30 mV ramp, so it prints no offset there and the band comes from the other
 29 samples. At ss_cold_lo_bcs the same sample trips at about +19 and
-+29 mV. The clocked power-down current is as before the comparator change,
-10.24 uA at ff_hot_lo_bcs against the project's 10 uA, which binds at tt.
++29 mV.
+
+With the clock running at 250 MHz while enable is low, the IP draws 10.24
+and 10.00 uA at the two fast, hot crossings with 1.08 V, as at fast_hot,
+against the project's 10 uA row, which binds at tt only. The bench does not
+split the current by block. The specification's own power-down row, with
+the clock stopped at fast_hot, is met.

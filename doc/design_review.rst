@@ -279,7 +279,7 @@ Review of the first cut
        590 kHz and its unity-gain frequency 30% low.
      - major
      - Folding level set by a replica at the cascodes' density, a cascode on the bias mirror. C2 is now two grounded halves of 2.8 pF and a floating part between v2p and v2n (doc/notes/gmc_integrator.rst); the figures in this row are from before the floating part.
-     - ``gmc_ac``: pole 143 to 281 kHz at every corner and crossing; unity-gain frequency within ±10% of tt at five of nine, 62 to 131 MHz at four crossings.
+     - ``gmc_ac``: before the floating part of C2, pole 143 to 281 kHz at every corner and crossing and unity-gain frequency within ±10% of tt at five of nine. With it (commit dbdc9b4, doc/crossings.rst): pole 51 to 104 kHz at the six crossings, unity-gain frequency 22.2 to 47.1 MHz against 34.3 MHz at tt.
      - pole done; unity-gain spread open, listed
    * - R8
      - CMFB phase margin 44.8 degrees at ff, -40 C, 1.32 V, wcs.
