@@ -265,8 +265,8 @@ Review of the first cut
      - A 4096-cycle tone gives 62.5 to 65.7 dB SNDR, set by HD2 and HD3.
      - major
      - HD2 is the DAC's memory (R3). ``make spectrum`` runs the long tone.
-     - ``make spectrum`` (4096 data cycles, bin 4 of 4096, Hann window, 1 MHz band) on commit a862e28: 64.16 dB at tt (HD2 -69.16, HD3 -65.60 dBc) and 68.50 dB at fast_hot (HD2 -70.42, HD3 -68.97 dBc); at slow_cold ngspice stopped with its time step too small at iref (doc/long_runs.rst).
-     - tt below the 66 dB aim, slow_cold open, listed in signoff/pending
+     - ``make spectrum`` (4096 data cycles, bin 4 of 4096, Hann window, 1 MHz band) on commit a862e28: 64.16 dB at tt (HD2 -69.16, HD3 -65.60 dBc) and 68.50 dB at fast_hot (HD2 -70.42, HD3 -68.97 dBc); at slow_cold ngspice stopped with its time step too small at iref. On commit dbdc9b4, with MEQ and MLP in the comparator and the step capped at 50 ps: 67.08, 64.54 and 66.16 dB at tt, slow_cold and fast_hot, HD2 -72.88, -72.65 and -70.98 dBc, HD3 -67.56, -65.33 and -68.80 dBc (doc/long_runs.rst).
+     - slow_cold below the 66 dB aim, listed in signoff/pending
    * - R6
      - Front-end noise is 19.1 to 20.4 nV/rtHz at the hot, low-supply
        crossings against 15.

@@ -51,22 +51,34 @@ The ``spectrum`` bench converts a -3 dBFS tone at bin 4 of a 4096-cycle
 record (244 kHz, Hann window, 1 MHz band of 16 bins) and prints SNDR, HD2
 and HD3. Transient runs hold no thermal noise, so the SNDR is that of
 quantisation and distortion alone. The runs were ``make spectrum``
-(``signoff sim build/long/skashunt.toml spectrum``) on commit a862e28, the
-comparator before MEQ and MLP, extracted, with the other blocks schematic
-and the sequencer replayed. Each took about 2 h 10 min with other runs
-sharing the machine.
+(``signoff sim build/long/skashunt.toml spectrum --corner
+tt,slow_cold,fast_hot -j 3``) on commit dbdc9b4, with the comparator
+extracted (MEQ and MLP in its master), the other blocks schematic, the
+sequencer replayed and the time step capped at 50 ps. Each corner took
+about 1 h 25 min, with up to five other simulations sharing the machine.
 
 ==========  =========  ==========  ==========
 corner      SNDR       HD2         HD3
 ==========  =========  ==========  ==========
-tt          64.16 dB   -69.16 dBc  -65.60 dBc
-slow_cold   stopped    stopped     stopped
-fast_hot    68.50 dB   -70.42 dBc  -68.97 dBc
+tt          67.08 dB   -72.88 dBc  -67.56 dBc
+slow_cold   64.54 dB   -72.65 dBc  -65.33 dBc
+fast_hot    66.16 dB   -70.98 dBc  -68.80 dBc
 ==========  =========  ==========  ==========
 
-fast_hot meets the 66 dB aim. tt misses it by 1.8 dB, and its third
-harmonic sets it. At slow_cold ngspice stopped with its time step too small
-at iref, at 1.0777 us in this run, and again at 2.7057 and 2.0006 us in runs
-with the bench's reference fixture changed (doc/notes/modulator.rst), so no
-figure exists there. The tone has not been run on the comparator with MEQ
-and MLP. These misses are listed in signoff/pending.
+tt and fast_hot meet the 66 dB aim, fast_hot by 0.16 dB. slow_cold misses it
+by 1.5 dB, and its third harmonic sets it. HD2 lies between -71 and -73 dBc
+at every corner. Neither harmonic meets the -75 dBc that the SNDR budget
+asks of each. The slow_cold miss is listed in signoff/pending.
+
+The tone ran to its end at slow_cold with the 50 ps step cap, where every
+earlier run stopped with its time step too small at iref.
+
+An earlier run on commit a862e28, the comparator before MEQ and MLP, gave
+64.16 dB at tt (HD2 -69.16, HD3 -65.60 dBc) and 68.50 dB at fast_hot
+(HD2 -70.42, HD3 -68.97 dBc), and stopped at slow_cold at 1.0777 us, and
+again at 2.7057 and 2.0006 us with the bench's reference fixture changed
+(doc/notes/modulator.rst). Between the two runs the comparator gained MEQ
+and MLP with MES cut to 0.42 um, the bench's reference copy gained its
+low-pass, and the step was capped at 50 ps. tt rose by 2.9 dB, with both
+harmonics lower, and fast_hot fell by 2.3 dB. Which change moved which
+figure was not run apart.

@@ -68,12 +68,13 @@ N_settle are 40 and 32 cycles.
 The noise of the front end is an estimate from `.noise`, since the circuit
 is clocked: the `noise` bench sums the input network, the Gm-C integrator and
 the DAC with its bias (nV/rtHz at the shunt, schematic, table above), and
-stays within 15 at the six range crossings too (10.4 to 14.5, run with the
-earlier C2 of two grounded halves of 2.8 pF, doc/notes/gmc_integrator.rst).
+stays within 15 at the six range crossings too (10.4 to 14.5, commit
+dbdc9b4, doc/crossings.rst).
 
 Runs outside CI are recorded in doc/long_runs.rst and doc/crossings.rst. The
-long tone at -3 dBFS (4096 cycles, comparator before MEQ and MLP) gives
-64.16 dB SNDR at tt and 68.50 dB at fast_hot, and stopped at slow_cold. After
+long tone at -3 dBFS (4096 cycles, commit dbdc9b4, extracted comparator,
+transient runs without thermal noise) gives 67.08, 64.54 and 66.16 dB SNDR at
+tt, slow_cold and fast_hot, against an aim of 66 dB before noise. After
 +110% of full scale a step to +50% settles within 5% of full scale in 195,
 210 and 183 cycles at tt, slow_cold and fast_hot.
 
