@@ -107,10 +107,14 @@ xdut inp inn clk rst_n enable len1 len1 len0 len0 len0 len0 iref dout data_valid
 
 * Long transient: reltol 1e-3 halves the run time (doc/performance.rst)
 * A 50 ps maximum step: with larger steps ngspice stopped at slow_cold with
-* its time step too small at iref (doc/notes/modulator.rst).
+* its time step too small (doc/notes/modulator.rst).
+* Save only what the measures read, since the full set of vectors takes
+* about 12 kB a time point (doc/performance.rst)
 .options reltol=1e-3
 .control
 %s
+save v(dout) v(data_valid) i(vdd) v(xdut.v2p) v(xdut.v2n) v(xdut.v1p) v(xdut.v1n)
++ v(xdut.xff.gp) v(xdut.xff.gn)
 tran 200p %.6e 0 50p
 wrdata modulator.dat v(dout) v(data_valid) i(vdd) v(xdut.v2p)-v(xdut.v2n)
 + v(xdut.v1p)-v(xdut.v1n) v(xdut.xff.gp)-v(xdut.xff.gn)

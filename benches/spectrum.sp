@@ -28,8 +28,11 @@ xdut inp inn clk rst_n enable len1 len1 len1 len1 len1 len1 iref dout data_valid
 
 .options reltol=1e-3
 * A 50 ps maximum step: with larger steps ngspice stopped at slow_cold with
-* its time step too small at iref (doc/notes/modulator.rst).
+* its time step too small (doc/notes/modulator.rst).
+* Save only what the post script reads, since the full set of vectors
+* takes about 12 kB a time point (doc/performance.rst)
 .control
+save v(dout) v(data_valid)
 tran 200p 16760n 0 50p
 wrdata spectrum.dat v(dout) v(data_valid)
 .endc

@@ -234,3 +234,130 @@ comparator         each corner  9 min
 
 The whole of CI still misses its 30-minute aim, and the sine run its
 15 minutes, which is listed in signoff/pending.
+
+Cost of a replayed cycle
+========================
+
+The figures below come from runs of commit dbdc9b4 with the extracted
+comparator and the other blocks schematic, one thread per ngspice run, while
+simulations of other worktrees shared the machine. Wall and CPU times moved
+by up to 25% from run to run under that load, so time points and Newton
+iterations are the measures to compare.
+
+Profile
+-------
+
+A 600 ns cut of the tone deck (``benches/sine.sp`` with its stop time at
+600 ns and ``rusage all``, added as a bench to a copy of
+``signoff/skashunt.toml`` and run with ``signoff sim ... --corner tt -j 1``)
+took 17468 accepted and 2725 rejected time points and 72189 Newton
+iterations, 145 s in all. Loading the matrix, which is the evaluation of the
+devices, took 127 s (88%), its factorisation 9.5 s, the solves 2.7 s and the
+truncation error 2.4 s. That is 116 time points, 481 iterations and about
+1 s a clock cycle. After the 300 ns wake the run took 117.6 time points a
+cycle, 56.5 of them at the 50 ps cap and 62.2 within 0.75 ns after either
+clock edge.
+
+The netlist that signoff hands ngspice holds these devices in the DUT:
+
+================  ====  ====  ====  =============  =============
+block             nmos  pmos  rppd  capacitors     other
+================  ====  ====  ====  =============  =============
+xseq (replay)     18    18                         3 PWL sources
+xbias             2     9     9     2 MIM
+xclock            14    13          2 wire
+xint1             1           2     6 MIM
+xgmc              20    24    6     6 MIM          2 rhigh
+xff               11    12    4     2 MIM          2 rhigh
+xcmp (extracted)  71    20    8     277 C          8 R
+xhold             51    51
+xdac              7     11    2     3 MIM, 2 wire
+================  ====  ====  ====  =============  =============
+
+The device evaluation therefore sets the cost of an iteration, and the
+count of iterations sets the cost of a cycle. The hold block is made of kit
+standard cells and holds 29% of the MOS devices.
+
+Without the cap, the tone at slow_cold took 75.6 time points a cycle (the
+spectrum deck without ``50p``, 1.2 to 2.0 us). Its node voltages show what
+sets the step. At each clock edge it is the clock source's 50 ps ramp, whose
+corners are breakpoints, and the nodes of clockgen (a1, a2, cin and its
+gates). Between the edges it is the hold block, where the delay gate, the
+blanking gate and the retiming flip-flop switch 0.5 to 1.5 ns after each
+edge. The node was taken as the one with the largest third difference of its
+voltage against its tolerance at each accepted point, which is how a
+second-order method's truncation error scales.
+
+Trials
+------
+
+Each trial changed one thing in the 600 ns cut at tt, with the cap kept.
+
+=====================  ========  ========  ==========
+option                 accepted  rejected  iterations
+=====================  ========  ========  ==========
+none                   17468     2725      72189
+KLU                    17468     2724      72187
+trtol=20               14989     993       58865
+method=trap            15273     996       61013
+save of five vectors   17468     2725      72189
+=====================  ========  ========  ==========
+
+KLU took 8.6 s for factorisation and solves against 12.2 s with Sparse 1.3,
+about 2.5% of the run. Saving only the five vectors that the deck uses gave a
+bit-identical ``sine.dat`` and cut the program size from 249 MB to 50 MB.
+
+The full runs compare the tone (``signoff sim signoff/skashunt.toml sine``)
+and the two long-sleep runs of the modulator bench. The latter were made one
+after the other, to keep within two ngspice runs, by a trial driver that
+calls ``convert`` of ``benches/modulator.py`` and prints its figures. Moving
+the fixture's instance below the modulator's changes nothing but ngspice's
+node order, and KLU nothing but the rounding, so those runs show the scatter
+of the figures.
+
+=============  =========  ==========  =========  ========  =========
+deck           corner     amplitude   error      v2 peak   wall time
+=============  =========  ==========  =========  ========  =========
+as is          tt         0.71534 FS  0.740% FS  9.39 mV   12.5 min
+node order     tt         0.71497 FS  0.702% FS  8.93 mV   11.1 min
+trtol=20       tt         0.71618 FS  0.823% FS  8.37 mV   10.3 min
+saved vectors  tt         0.71534 FS  0.740% FS  9.39 mV   13.7 min
+as is          slow_cold  0.72215 FS  1.421% FS  8.30 mV   11.4 min
+saved vectors  slow_cold  0.72215 FS  1.421% FS  8.30 mV   12.7 min
+=============  =========  ==========  =========  ========  =========
+
+=============  ======  ========  =========  =========  ==========  ==========  =========
+deck           corner  wake      +70% mean  -70% mean  span        iterations  wall time
+=============  ======  ========  =========  =========  ==========  ==========  =========
+as is          tt      297.2 ns  +0.70385   -0.70361   140.75% FS  327281      13.2 min
+KLU            tt      297.2 ns  +0.70397   -0.70361   140.76% FS  327344      13.6 min
+trtol=20       tt      297.2 ns  +0.70470   -0.70482   140.95% FS  268251      10.8 min
+saved vectors  tt      297.2 ns  +0.70385   -0.70361   140.75% FS  327281      14.0 min
+=============  ======  ========  =========  =========  ==========  ==========  =========
+
+trtol=20 cut the iterations by 18%, but it moved both means outward by
+0.085 and 0.121% FS, the span by 0.20% FS and the tone's amplitude by
+0.084% FS, all the same way, against 0.012% FS and 0.037% FS for the
+rounding and node-order runs. That looks like a gain error of about 0.1%
+from the looser truncation control, so the decks keep the default trtol.
+method=trap, which also changes the truncation control, was not run in
+full. KLU saves too little
+to be told from the machine's load, and the kit's start-up file warns that
+it does not suit every simulation, so Sparse 1.3 stays.
+
+What changed
+------------
+
+The long decks (``sine``, ``spectrum``, ``overload`` and the bursts of
+``modulator``) now save only the vectors that their measures read. ngspice
+keeps every vector of a transient in memory, about 12 kB a time point for
+this netlist. A modulator burst run now takes 52 MB in place of 503 MB, and
+a ``spectrum`` run at tt would have held about 5.8 GB by the end of its
+490 000 time points. The data that the measures read is bit-identical in the
+runs above, and the time per cycle is unchanged.
+
+The 50 ps cap stays, because the cause of the stop at slow_cold has not been
+found (doc/notes/modulator.rst). It costs less than its time points suggest.
+Without it the 600 ns cut at tt took 81.6 time points a cycle after the wake
+against 117.6, but 63030 iterations against 72189, 13% fewer, because the
+longer steps took more iterations each and 3314 of them were rejected.

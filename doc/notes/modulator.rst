@@ -101,8 +101,8 @@ machine at about twice its cores, one run of the ``modulator`` bench took
 more than 40 minutes and hit its own time-out. The time-out is now 70
 minutes a run and the bench's 80.
 
-Runs stopped at the iref pin
-----------------------------
+Runs stopped with the time step too small
+-----------------------------------------
 Once the sequencer was replayed, the long tone at slow_cold stopped 1.0777 us
 into the run, 0.7 ns after a clock edge, with "timestep too small" at node
 iref (``spectrum``, commit a862e28), the overload run at slow_cold stopped
@@ -121,3 +121,33 @@ noiseless resistor. Before its resistor was made noiseless it added about
 4 pA/rtHz to the reference, which raised the ``noise`` bench's total in the
 CI run of commit 1279a4a (12.67, 11.15 and 14.98 nV/rtHz at tt, slow_cold
 and fast_hot).
+
+The node that ngspice names is not the cause. After a failed time step it
+reports the first node in its node list that failed the last convergence
+check, and in every bench deck iref is the seventh node. The six before it
+(vdd and the fixture's top, sense, thermal, copy_in and copy nodes) are set by
+sources or follow them linearly, so iref is the first node that can fail the
+check. You can see this by moving the fixture's instance below the
+modulator's in the deck. The tone at slow_cold without the step cap then
+stops at the same time after the same number of iterations, and ngspice names
+clk, which has become the first such node. Sparse 1.3 and KLU give the same
+stop. The changes at iref probably moved the stop because any change to the
+circuit moves the loop's trajectory, and the fixture is left as it is.
+
+With the present fixture and no step cap, the ``spectrum`` deck at slow_cold
+stops at 2.00058 us, 1.3 ns after a CLK fall, with its time step at
+2.5e-22 s and 1414 iterations spent on the last time point (a 2.2 us cut of
+the deck without ``50p``, commit dbdc9b4). The steps before it were 120 to
+168 ps long, and the voltage at iref stayed at 0.3566 V. At that point the
+retiming flip-flop of the hold block (``xhold.xrt``) switches as dp rises at
+the end of the blanking pulse, and its internal node net7 is pushed to 1.30 V,
+above the 1.08 V supply. Both are routine in that run. Between 1.0 and 2.0 us
+the master latch switched in this way 186 times, each time within a 200 ps
+step, and net7 sat above 1.15 V for 4088 time points. ``cmp_offset``,
+which has no hold block, stopped in the same way with a 100 ps cap, so a
+large step at that edge does not explain the stop alone. Samples 1 to 9 of
+``cmp_offset`` at slow_cold now run to the end (``signoff sim
+signoff/skashunt.toml cmp_offset --corner slow_cold --samples 9``, commit
+dbdc9b4). What drives the step down to its minimum has not been found, so
+the 50 ps cap stays in the long decks. No run with it is known to have
+stopped, but it has not been shown to remove the cause.
