@@ -310,10 +310,11 @@ bit-identical ``sine.dat`` and cut the program size from 249 MB to 50 MB.
 The full runs compare the tone (``signoff sim signoff/skashunt.toml sine``)
 and the two long-sleep runs of the modulator bench. The latter were made one
 after the other, to keep within two ngspice runs, by a trial driver that
-calls ``convert`` of ``benches/modulator.py`` and prints its figures. Moving
-the fixture's instance below the modulator's changes nothing but ngspice's
-node order, and KLU nothing but the rounding, so those runs show the scatter
-of the figures.
+calls ``convert`` of ``benches/modulator.py`` and prints its figures (it is
+not kept in the project). The rows marked saved vectors are the decks as
+they are now, the others the decks of commit dbdc9b4. Moving the fixture's
+instance below the modulator's changes nothing but ngspice's node order, and
+KLU nothing but the rounding, so those runs show the scatter of the figures.
 
 =============  =========  ==========  =========  ========  =========
 deck           corner     amplitude   error      v2 peak   wall time
@@ -326,14 +327,16 @@ as is          slow_cold  0.72215 FS  1.421% FS  8.30 mV   11.4 min
 saved vectors  slow_cold  0.72215 FS  1.421% FS  8.30 mV   12.7 min
 =============  =========  ==========  =========  ========  =========
 
-=============  ======  ========  =========  =========  ==========  ==========  =========
-deck           corner  wake      +70% mean  -70% mean  span        iterations  wall time
-=============  ======  ========  =========  =========  ==========  ==========  =========
-as is          tt      297.2 ns  +0.70385   -0.70361   140.75% FS  327281      13.2 min
-KLU            tt      297.2 ns  +0.70397   -0.70361   140.76% FS  327344      13.6 min
-trtol=20       tt      297.2 ns  +0.70470   -0.70482   140.95% FS  268251      10.8 min
-saved vectors  tt      297.2 ns  +0.70385   -0.70361   140.75% FS  327281      14.0 min
-=============  ======  ========  =========  =========  ==========  ==========  =========
+=============  =========  ========  =========  =========  ==========  ==========  =========
+deck           corner     wake      +70% mean  -70% mean  span        iterations  wall time
+=============  =========  ========  =========  =========  ==========  ==========  =========
+as is          tt         297.2 ns  +0.70385   -0.70361   140.75% FS  327281      13.2 min
+KLU            tt         297.2 ns  +0.70397   -0.70361   140.76% FS  327344      13.6 min
+trtol=20       tt         297.2 ns  +0.70470   -0.70482   140.95% FS  268251      10.8 min
+saved vectors  tt         297.2 ns  +0.70385   -0.70361   140.75% FS  327281      14.0 min
+as is          slow_cold  297.3 ns  +0.71003   -0.71003   142.01% FS  309705      13.4 min
+saved vectors  slow_cold  297.3 ns  +0.71003   -0.71003   142.01% FS  309705      13.9 min
+=============  =========  ========  =========  =========  ==========  ==========  =========
 
 trtol=20 cut the iterations by 18%, but it moved both means outward by
 0.085 and 0.121% FS, the span by 0.20% FS and the tone's amplitude by
@@ -360,4 +363,4 @@ The 50 ps cap stays, because the cause of the stop at slow_cold has not been
 found (doc/notes/modulator.rst). It costs less than its time points suggest.
 Without it the 600 ns cut at tt took 81.6 time points a cycle after the wake
 against 117.6, but 63030 iterations against 72189, 13% fewer, because the
-longer steps took more iterations each and 3314 of them were rejected.
+longer steps took more iterations each and 3314 time points were rejected.
