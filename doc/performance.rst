@@ -4,14 +4,14 @@ Simulation cost
 The cost of a transient of the whole modulator (schematic) was measured at tt
 on this project's 8-core machine, one thread per ngspice run.
 
-===============================================  ================  ==============
-run                                              time points/cycle  seconds/cycle
-===============================================  ================  ==============
-reltol 1e-4, tstep 50 ps, sequencer from sources  160               2.1
-reltol 1e-3, tstep 200 ps, sequencer from sources 75                0.85
-reltol 1e-3, sequencer in d_cosim                 130               1.9
-reltol 1e-3, sequencer as transistors             75                6.2
-===============================================  ================  ==============
+==================================================  =================  =============
+run                                                 time points/cycle  seconds/cycle
+==================================================  =================  =============
+reltol 1e-4, tstep 50 ps, sequencer from sources    160                2.1
+reltol 1e-3, tstep 200 ps, sequencer from sources   75                 0.85
+reltol 1e-3, sequencer in d_cosim                   130                1.9
+reltol 1e-3, sequencer as transistors               75                 6.2
+==================================================  =================  =============
 
 The first two rows are 50-cycle trials with the sequencer replaced by bench
 sources, run while other simulations shared the machine. The last two are
@@ -114,12 +114,12 @@ A 200-cycle trial of the tone deck at tt (extracted comparator, other blocks
 schematic, commit a862e28, both runs side by side while other runs shared the
 machine) gave:
 
-==============  ================  ===========
+==============  =================  ===========
 sequencer       time points/cycle  wall time
-==============  ================  ===========
-d_cosim         152               7.9 min
-replay          80                4.5 min
-==============  ================  ===========
+==============  =================  ===========
+d_cosim         152                7.9 min
+replay          80                 4.5 min
+==============  =================  ===========
 
 d_cosim delivered each output 1.000 ns after the clock edge that made it,
 the replay at the edge. The synthesised netlist at transistor level gave its

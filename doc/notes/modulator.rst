@@ -142,7 +142,7 @@ the deck without ``50p``, commit dbdc9b4). The steps before it were 120 to
 retiming flip-flop of the hold block (``xhold.xrt``) switches as dp rises at
 the end of the blanking pulse, and its internal node net7 is pushed to 1.30 V,
 above the 1.08 V supply. Both are routine in that run. Between 1.0 and 2.0 us
-the master latch switched in this way 186 times, each time within a 200 ps
+the flip-flop switched in this way 186 times, each time within a 200 ps
 step, and net7 sat above 1.15 V for 4088 time points. ``cmp_offset``,
 which has no hold block, stopped in the same way with a 100 ps cap, so a
 large step at that edge does not explain the stop alone. Samples 1 to 9 of
