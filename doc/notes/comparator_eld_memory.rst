@@ -158,3 +158,93 @@ output never reached 0.6 V within its window, because the failed measurement
 left the time at its start value, and the row then passed. Several scratch
 variants above hit this. The bench now reports such a case and prints a
 regeneration of 1000 ns, which fails the row (commit 1279a4a).
+
+What is left at ss_hot_lo_wcs
+-----------------------------
+The figures in this section come from scratch copies of the ``comparator``
+bench (the same bisection, 12 steps over ±20 mV, so 0.01 mV resolution) on
+the Magic-extracted comparator that ``signoff sim
+build/crossings/skashunt.toml comparator --corner ss_hot_lo_wcs`` wrote on
+commit dbdc9b4, with the other blocks schematic. Each row changes the
+netlist as named. With the ELD tail off, half the distance between the trip
+points is the previous decision that is left, referred to v2.
+
+============================================  ================  ================
+netlist change                                ss_hot_lo_wcs     tt
+                                              (mV)              (mV)
+============================================  ================  ================
+none                                          -0.35 / +1.20     not run
+ELD tail off (MES gate to vss)                -5.08 / +5.93     -0.19 / +0.60
+slave inputs fed by ideal buffers of mp, mn   +2.24 / -1.47     not run
+both                                          -2.48 / +3.26     +1.50 / -1.16
+ELD gates at fixed levels, ELD tail off       -8.90 / +9.78     not run
+MEQ held 0.3 ns past CLK fall, ELD tail off   -0.53 / +1.25     +2.29 / -1.94
+============================================  ================  ================
+
+At ss_hot_lo_wcs 5.5 mV of the previous decision is left, against 0.4 mV at
+tt. It has two parts:
+
+- The slave's kick when it leaves its latched state at CLK rise, through its
+  input devices into mp and mn. It is worth 2.6 mV at ss_hot_lo_wcs and
+  1.7 mV at tt, and it favours a repeat at both.
+- The summing nodes after the latch phase, 2.9 mV at ss_hot_lo_wcs. At tt
+  the same part is -1.3 mV, so it favours a change there.
+
+The second part is the one that differs between the corners. With v2 at zero,
+a previous decision of +1 and the ELD tail off, sump - sumn is 2.4 mV while
+MEQ is on. When MEQ opens at CLK fall, the low output is still near 0.25 V,
+its cascode stays in triode, and the sink pulls that summing node down, so
+sump - sumn grows to 19 mV about 0.4 ns later. It then decays with a time
+constant of about 0.65 ns and is still 3.2 mV at 8.95 ns, where mp - mn is
+11.8 mV. The ELD moves mp - mn by -5.4 mV at the same time. Fixed levels on
+the ELD gates make it worse. During CLK high the slave's outputs are both
+high (1.08 and 0.94 V), so both ELD devices are on and join the summing nodes
+through et, which the fixed levels take away.
+
+Holding MEQ past CLK fall
+-------------------------
+Holding MEQ on until the low output has recovered removes the summing-node
+part at ss_hot_lo_wcs, but at tt and slow_cold it leaves a term of 2 to 4 mV
+that favours a change. Its source was not found. These variants were tried
+and dropped. The rows with a 0.3 um pull-down use the extracted netlist of a
+drawn variant (DRC clean, LVS matched), with the pull-down's or MES's length
+then edited in the netlist. The others add the devices to the extracted
+netlist without layout. n.r. is not run.
+
+======================================================  ==============  ==============  ==============
+MEQ gate                                                tt (mV)         slow_cold (mV)  ss_hot_lo_wcs
+                                                                                        (mV)
+======================================================  ==============  ==============  ==============
+inverter of clkb, pull-down 0.15/0.3 um                 +5.23 / -4.88   n.r.            +1.12 / -0.40
+inverter of clkb, pull-down 0.15/1.5 um                 +6.69 / -6.41   +6.65 / -6.29   +4.58 / -4.00
+the same, MES 0.21/2 um                                 n.r.            n.r.            +2.29 / -1.71
+inverter, pull-down 0.3/1.5 um, MES 0.3/2.9 um          +5.77 / -5.54   n.r.            +3.82 / -3.33
+inverter, pull-down 0.3/1.0 um, MES 0.3/2.9 um          +5.10 / -4.86   n.r.            +2.22 / -1.69
+inverter, pull-down 0.3/1.2 um, MES 0.3/4.4 um          +4.72 / -4.49   +5.72 / -5.42   n.r.
+pull-down from a 5 uA mirror of bias, MES 0.3/4.4 um    +5.52 / -5.26   +6.59 / -6.29   n.r.
+NAND of clkb, mp and mn                                 +6.70 / -6.49   n.r.            +4.48 / -4.06
+the same, MES 0.3/2.9 um                                +4.83 / -4.62   +6.05 / -5.64   n.r.
+pull-down 0.15/1.5 um, mp and mn joined in the hold     +7.39 / -7.11   +7.29 / -6.64   n.r.
+======================================================  ==============  ==============  ==============
+
+The inverter with the 0.15/1.5 um pull-down holds MEQ 280 ps at tt and
+489 ps at ss_hot_lo_wcs. In the variants with the ELD current cut, tt lies
+at ±4.6 to ±5.7 mV, ss_hot_lo_wcs at ±2.0 to ±3.6 mV and slow_cold at ±5.6
+to ±6.4 mV, against ±3.9 mV now. Because A scales with the inverse of the
+trip points, a_rel at slow_cold would fall from 0.73 to about 0.5, below the
+locked 0.7, so none of these was kept. The NAND releases MEQ on the outputs'
+own recovery and still moves slow_cold by a similar amount, which points to
+the hold itself rather than its timing. Joining mp and mn during the hold as
+well makes the opposite term larger, so the outputs being apart when MEQ
+opens does not explain it. In that row mp and mn are joined through three
+0.5/0.13 um NMOS in series, gated by eq, clkb and eq.
+
+By the first table, cutting the slave's kick alone does not help. It would
+raise the trip points by 1.7 mV at tt and by 2.6 mV at ss_hot_lo_wcs, so once
+the ELD current is cut back to hold tt, ss_hot_lo_wcs would gain less than
+0.9 mV. This estimate was not run.
+
+The design is unchanged, so the Results table above still holds, with
+ss_hot_lo_wcs crossed. The next candidate is to keep the cascode of the
+latched low output conducting during the latch phase, so that no summing node
+is starved when MEQ opens. It has not been tried.
