@@ -122,7 +122,7 @@ corner            trip points     regeneration  a_rel   b_rel
 ================  ==============  ============  ======  ======
 tt                +4.40 / -3.99   0.80          0.76    0.89
 slow_cold         +4.18 / -3.68   0.95          0.73    0.76
-fast_hot          +4.68 / -4.48   0.87          0.79    1.01
+fast_hot          +4.24 / -4.48   0.88          0.79    1.01
 ss_cold_lo_bcs    +4.72 / -4.17   0.88          0.90    1.33
 ff_hot_lo_bcs     +3.85 / -3.30   1.10          0.92    1.18
 ff_hot_lo_wcs     +3.61 / -3.04   1.18          0.72    0.68
@@ -245,6 +245,10 @@ the ELD current is cut back to hold tt, ss_hot_lo_wcs would gain less than
 0.9 mV. This estimate was not run.
 
 The design is unchanged, so the Results table above still holds, with
-ss_hot_lo_wcs crossed. The next candidate is to keep the cascode of the
-latched low output conducting during the latch phase, so that no summing node
-is starved when MEQ opens. It has not been tried.
+ss_hot_lo_wcs crossed. Its fast_hot row read +4.68 mV and 0.87 ns before. A
+``signoff run signoff/comparator.toml`` of this design gives +4.24 / -4.48 mV
+and 0.88 ns there, as the README does, and the row now shows that.
+
+The next candidate is to keep the cascode of the latched low output
+conducting during the latch phase, so that no summing node is starved when
+MEQ opens. It has not been tried.
