@@ -308,5 +308,5 @@ Review of the first cut
      - After +110% FS a step to +50% needs about 170 cycles to settle.
      - minor
      - ``make overload`` records it (doc/long_runs.rst).
-     - ``make overload`` with a triangular-weighted 64-cycle mean: 195, 210 and 183 cycles at tt, slow_cold and fast_hot (tt and fast_hot on commit 1fccd3b, slow_cold on 1279a4a, doc/long_runs.rst). A plain mean found no recovery at slow_cold, because it keeps about one bit of quantisation error.
+     - ``make overload`` with a triangular-weighted 64-cycle mean: 194, 210 and 190 cycles at tt, slow_cold and fast_hot (commit dbdc9b4, doc/long_runs.rst). A plain mean found no recovery at slow_cold, because it keeps about one bit of quantisation error.
      - done

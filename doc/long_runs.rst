@@ -16,21 +16,23 @@ mean of the bitstream stays within 5% of full scale of +50%. A window that
 still holds bits from before the step counts, as in a decimation filter, so
 a clean step of the ideal stream already takes about 56 cycles.
 
-The runs were ``signoff sim build/long/skashunt.toml overload`` at each
-corner, the command that ``make overload`` gives, with the comparator
-extracted and the other blocks schematic. tt and fast_hot ran on commit
-1fccd3b (the comparator before MEQ and MLP were added, the sequencer
-replayed). slow_cold stopped there with a time step too small at iref
-(doc/notes/modulator.rst) and was run again on commit 1279a4a.
+The runs were ``make overload`` (``signoff sim build/long/skashunt.toml
+overload --corner tt,slow_cold,fast_hot -j 3``) on commit dbdc9b4, with the
+comparator extracted (MEQ and MLP in its master), the other blocks schematic
+and the sequencer replayed.
 
-==========  ==========  =============  ========  ==========  ===============
-corner      commit      mean in        v2 peak   recovery    mean of the
-                        overload                             last 256 cycles
-==========  ==========  =============  ========  ==========  ===============
-tt          1fccd3b     +1.000 FS      942 mV    195 cycles  +0.5025 FS
-slow_cold   1279a4a     +1.000 FS      892 mV    210 cycles  +0.5074 FS
-fast_hot    1fccd3b     +1.000 FS      948 mV    183 cycles  +0.5045 FS
-==========  ==========  =============  ========  ==========  ===============
+==========  =============  ========  ==========  ===============
+corner      mean in        v2 peak   recovery    mean of the
+            overload                             last 256 cycles
+==========  =============  ========  ==========  ===============
+tt          +1.000 FS      943 mV    194 cycles  +0.5027 FS
+slow_cold   +1.000 FS      892 mV    210 cycles  +0.5074 FS
+fast_hot    +1.000 FS      948 mV    190 cycles  +0.5058 FS
+==========  =============  ========  ==========  ===============
+
+The comparator before MEQ and MLP gave 195, 210 and 183 cycles (tt and
+fast_hot on commit 1fccd3b, slow_cold on 1279a4a, where the run at 1fccd3b
+had stopped with its time step too small).
 
 During the overload the bitstream is all ones and v2 is driven to about
 0.9 V differential, so the loop restarts from a clipped state after the

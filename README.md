@@ -75,8 +75,8 @@ Runs outside CI are recorded in doc/long_runs.rst and doc/crossings.rst. The
 long tone at -3 dBFS (4096 cycles, commit dbdc9b4, extracted comparator,
 transient runs without thermal noise) gives 67.08, 64.54 and 66.16 dB SNDR at
 tt, slow_cold and fast_hot, against an aim of 66 dB before noise. After
-+110% of full scale a step to +50% settles within 5% of full scale in 195,
-210 and 183 cycles at tt, slow_cold and fast_hot.
++110% of full scale a step to +50% settles within 5% of full scale in 194,
+210 and 190 cycles at tt, slow_cold and fast_hot (same commit).
 
 ## Pins
 
