@@ -364,3 +364,31 @@ found (doc/notes/modulator.rst). It costs less than its time points suggest.
 Without it the 600 ns cut at tt took 81.6 time points a cycle after the wake
 against 117.6, but 63030 iterations against 72189, 13% fewer, because the
 longer steps took more iterations each and 3314 time points were rejected.
+
+CI with saved vectors
+=====================
+
+A whole ``.ci/run`` in a fresh clone of commit 973d543 with an empty HOME,
+with nothing else running on this 8-core machine, exited 0 after 1748 s,
+within the 30-minute aim (comparator SIGNOFF PASS, skashunt SIGNOFF OPEN
+with every failing row on the pending list). Its longest benches, as CI
+printed them:
+
+=================  ===========  ====  ==============
+bench              corner       runs  wall time
+=================  ===========  ====  ==============
+sine               tt           1     1158 s
+modulator          slow_cold    1     1123 s
+modulator          tt           1     1005 s
+modulator          fast_hot     1     951 s
+cmp_offset         tt           30    841 s
+dac_offset         tt           30    751 s
+powerdown          fast_hot     1     620 s
+dac_offset         slow_cold    30    605 s
+powerdown_clocked  slow_cold    1     530 s
+comparator         each corner  1     458 to 469 s
+=================  ===========  ====  ==============
+
+The sine run still misses its 15 minutes (19.3 min). Alone on the machine
+it takes 12.5 to 13.7 min (section above), so the rest comes from sharing
+the cores with the other benches.

@@ -27,8 +27,8 @@ xschem schematics with estimated wire loads, the top level is SPICE and the
 sequencer is its RTL, replayed from PWL sources in the long transients, or
 its synthesised transistor netlist where the row says so. The model is not
 built yet. Every figure in the table comes from one whole run of `.ci/run`
-in a fresh clone of commit b2972e7 with an empty HOME (`signoff run` on both
-configurations, 2212 s on this 8-core machine), on the comparator with MEQ
+in a fresh clone of commit 973d543 with an empty HOME (`signoff run` on both
+configurations, 1748 s on this 8-core machine), on the comparator with MEQ
 and MLP (doc/notes/comparator_eld_memory.rst). The whole list of what is
 still open is `signoff/pending`.
 
