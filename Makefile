@@ -6,7 +6,7 @@ LEAVES := integrator1 gmc_integrator ff_gm comparator_master comparator_slave \
           clockgen hold_retime dac bias
 CELLS := integrator1 gmc_integrator ff_gm comparator clockgen hold_retime dac bias
 
-.PHONY: all cells sequencer stimulus run test records clean spectrum overload crossings
+.PHONY: all cells sequencer stimulus run test records clean spectrum overload crossings model-tone
 
 all: cells sequencer stimulus layout
 
@@ -143,3 +143,7 @@ crossings: all
 	python3 scripts/crossings_config.py build/crossings
 	signoff sim build/crossings/skashunt.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 --out build/crossings/blocks
 	signoff sim build/crossings/skashunt.toml modulator --corner $(CROSSING_MODULATOR) -j 2 --out build/crossings/modulator
+
+# Loop model with its design values, a -3 dBFS tone over 2^15 cycles
+model-tone: build/sequencer/sg13g2_lgcp_1.v
+	python3 model/run_tone.py --cycles 32768 --tone-bin 31 --seed 1
