@@ -57,10 +57,14 @@ still open is `signoff/pending`.
 | front-end noise at the shunt, 100 kHz (.noise estimate) | ≤ 15 nV/rtHz (project row) | 11.91 | 10.70 | 13.69 | noise |
 | power-down current, clock stopped, sequencer as transistors | ≤ 10 uA (fast_hot) | | | 8.57 uA | powerdown |
 | power-down current, clock running | ≤ 10 uA at tt (project row) | 5.02 uA | 4.52 uA | 11.83 uA | powerdown_clocked |
-| model SNDR, model agreement, sequencer rows | | not built yet | | | |
+| model SNDR, model agreement, sequencer flow rows | | not built yet | | | |
 
 Gm-C and DAC offsets are referred to the shunt, the comparator's to v2. The
 powerdown_clocked row binds at tt only and prints the other corners.
+
+The sequencer's RTL passes its self-checking testbench (`sequencer_bench`,
+0 failures) and its reset test (`sequencer_reset`, 0 unknown outputs), which
+run once in Icarus outside the CI run above (doc/sequencer.rst).
 
 The wake-time stretch goal of 200 ns is missed (299 ns), because N_bias and
 N_settle are 40 and 32 cycles.
@@ -148,6 +152,7 @@ of the project, and the check named below must then fail.
 |---|---|---|
 | the ELD pair's drains drawn crossed (`eld_drains_crossed.patch`) | comparator LVS | LVS mismatch (`signoff run signoff/comparator.toml`) |
 | the CMFB error diode M34 drawn 7.5 um long in place of 0.75 um (`cmfb_diode_long.patch`) | row `cmfb_phase_margin` | 11.3, 18.1 and 12.8 degrees at tt, slow_cold and fast_hot against 45 (schematic, the patched copy's run inside `signoff run signoff/skashunt.toml --only faults`, which was stopped before its clean run finished) |
+| the phase counter loading the settle length for the bias phase and the bias length for the settle phase (`sequencer_phase_lengths_swapped.patch`) | row `sequencer_bench` | 288 failures at tt, bias 32 and settle 40 cycles with the wake still 75 (`signoff sim signoff/skashunt.toml sequencer_bench` on a scratch copy with the patch applied, not inside `signoff run --only faults`) |
 
 The first cut of each leaf schematic was placed from a device list by a
 one-off script that is not kept: every device stands on a grid with net
