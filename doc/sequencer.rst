@@ -100,6 +100,13 @@ the phase checks see it, and ``sequencer_bench`` must fail.
 Results
 -------
 
+The figures come from ``signoff sim signoff/skashunt.toml sequencer_bench
+sequencer_reset`` on commit d4a63f0, run once as the rows ask (reported at
+tt). With the planted fault applied to a scratch copy of the same commit,
+``signoff sim signoff/skashunt.toml sequencer_bench`` gives 288 failures,
+each a bias phase of 32 cycles or a settle phase of 40, with the wake still
+75 cycles.
+
 =================  ===============  ==========  ===========================
 row                figure           limit       checks made
 =================  ===============  ==========  ===========================
