@@ -103,9 +103,10 @@ Results
 The figures come from ``signoff sim signoff/skashunt.toml sequencer_bench
 sequencer_reset`` on commit d4a63f0, run once as the rows ask (reported at
 tt). With the planted fault applied to a scratch copy of the same commit,
-``signoff sim signoff/skashunt.toml sequencer_bench`` gives 288 failures,
-each a bias phase of 32 cycles or a settle phase of 40, with the wake still
-75 cycles.
+``signoff sim signoff/skashunt.toml sequencer_bench`` gives 288 failures.
+Of these, 278 are bias phases of 32 cycles and settle phases of 40, and 10
+are outputs against the reference. No wake check fails, because the wake
+stays 75 cycles.
 
 =================  ===============  ==========  ===========================
 row                figure           limit       checks made
