@@ -90,7 +90,7 @@ tt, slow_cold and fast_hot, against an aim of 66 dB before noise. After
 | inp, inn | analog in | shunt through 100 ohm per side, common mode 0 to 0.2 V, ±100 mV differential full scale |
 | iref | analog | 0.6 V over a 300 kohm rppd (2 uA) drawn out of the pin by the chip, on in power-down too |
 | clk | in | 250 MHz, 50% duty, 50 ps edges |
-| rst_n | in | asynchronous reset, active low |
+| rst_n | in | asynchronous reset, active low; released while enable is high, it starts a burst as a rising enable does |
 | enable | in | a rising edge starts a burst, a low level puts the IP to sleep at once |
 | burst_len[5:0] | in | burst of 64 (burst_len + 1) data-valid cycles, stable from enable until 8 clocks after data_valid rises |
 | dout | out | bitstream, changes after CLK rise |
