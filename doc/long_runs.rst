@@ -75,6 +75,23 @@ asks of each. The slow_cold miss is listed in signoff/pending.
 The tone ran to its end at slow_cold with the 50 ps step cap, where every
 earlier run stopped with its time step too small at iref.
 
+Two suspects for the third harmonic were ruled out with scratch decks, not
+kept, run through ``signoff sim`` at the three locked corners on commit
+8549bf6 (schematic):
+
+- The Gm-C integrator's cubic term. With its outputs shorted differentially
+  and v1 swept over ±60 mV, the output current fits Gm (0.85 to 0.94 mS)
+  with a relative cubic term of 75 to 132 /V^2. The loop model
+  (doc/model.rst) with the term set to 75, 111 and 132 /V^2 gives HD3 below
+  -84 dBc, and even 1e5 /V^2 gives only -80 dBc, because v1 carries little
+  of the tone.
+- The rppd input resistors. A 2/11.3 um resistor swept over ±50 mV has a
+  cubic term of 9e-6 /V^2 and a quadratic one of 1.6e-6 /V, far too small.
+
+The source of HD3 is still open. Its growth towards slow_cold points to
+something at the first integrator that slows with the devices, because
+errors after it are shaped by the loop.
+
 An earlier run on commit a862e28, the comparator before MEQ and MLP, gave
 64.16 dB at tt (HD2 -69.16, HD3 -65.60 dBc) and 68.50 dB at fast_hot
 (HD2 -70.42, HD3 -68.97 dBc), and stopped at slow_cold at 1.0777 us, and
