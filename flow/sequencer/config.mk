@@ -20,8 +20,8 @@ export CORE_UTILIZATION = 20
 export PLACE_DENSITY = 0.6
 
 # Clock tree
-# The stock repair after the tree still holds the ideal port budgets, so it is
-# skipped and run again from post_cts.tcl once the SDC has seen the built tree.
+# The stock repair after the tree is skipped and run again from post_cts.tcl,
+# once the SDC has been read with propagated clocks.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -32,5 +32,5 @@ export SEQUENCER_SDC = $(SDC_FILE)
 export MAKE_TRACKS = $(SEQUENCER_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(SEQUENCER_FLOW_DIR)/fastroute.tcl
 
-# Fill without decaps, which break the deck when placed after routing
+# Fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

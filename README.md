@@ -57,7 +57,8 @@ still open is `signoff/pending`.
 | front-end noise at the shunt, 100 kHz (.noise estimate) | ≤ 15 nV/rtHz (project row) | 11.91 | 10.70 | 13.69 | noise |
 | power-down current, clock stopped, sequencer as transistors | ≤ 10 uA (fast_hot) | | | 8.57 uA | powerdown |
 | power-down current, clock running | ≤ 10 uA at tt (project row) | 5.02 uA | 4.52 uA | 11.83 uA | powerdown_clocked |
-| model SNDR, model agreement, sequencer rows | | not built yet | | | |
+| sequencer routed: route violations, setup / hold slack at the slow and fast Liberty corners | 0, ≥ 0 ns | 0, slow 1.14 / 0.38 ns, fast 1.58 / 0.13 ns | | | sequencer_flow (doc/sequencer_flow.rst) |
+| model SNDR, model agreement, sequencer bench and reset rows | | not built yet | | | |
 
 Gm-C and DAC offsets are referred to the shunt, the comparator's to v2. The
 powerdown_clocked row binds at tt only and prints the other corners.
@@ -132,11 +133,12 @@ with `bash .ci/run`.
 | `cells/` | xschem leaf cells, the comparator and the top level `skashunt` in SPICE |
 | `layout/` | the comparator's Magic script |
 | `rtl/` | the sequencer in SystemVerilog |
+| `flow/` | the sequencer's ORFS settings and constraints |
 | `benches/` | ngspice decks and the command benches in Python |
 | `measure/` | bitstream measurements (triangular-weighted mean, tone amplitude) |
-| `scripts/` | synthesis, netlist conversion and the bench clock generator |
+| `scripts/` | synthesis, place and route, netlist conversion and the bench clock generator |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | loop design, design review table, range crossings, long runs, performance and design notes |
+| `doc/` | loop design, design review table, range crossings, long runs, performance, the sequencer's place and route, and design notes |
 | `tests/` | pytest tests, planted faults and test inputs |
 
 ## Planted faults
