@@ -65,7 +65,7 @@ Results
 -------
 
 These figures come from ``signoff sim signoff/skashunt.toml sequencer_flow``
-on commit 4c929b4 (the only corner is tt, because the bench has
+on commit 2bdc14d (the only corner is tt, because the bench has
 ``no_corners``). They are from the routed layout with parasitics extracted by
 the flow (OpenRCX with the platform's rules, one nominal set for both
 corners).
