@@ -21,16 +21,16 @@ Flow settings
 
 The flow files are in ``flow/sequencer/``.
 
-==================  ====================================================================
-file                contents
-==================  ====================================================================
-``config.mk``       ORFS settings: CORNERS = slow fast, hold margin 0.1 ns, 20% core utilisation
-``constraint.sdc``  clock, derate, port delays, driving cell and load
-``post_cts.tcl``    timing repair after the clock tree, with propagated clocks
-``make_tracks.tcl`` routing tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5
-``fastroute.tcl``   global routing layer adjustment of 0.3
-``slack.tcl``       slack at one corner, run by the script
-==================  ====================================================================
+===================  ====================================================================
+file                 contents
+===================  ====================================================================
+``config.mk``        ORFS settings: CORNERS = slow fast, hold margin 0.1 ns, 20% core utilisation
+``constraint.sdc``   clock, derate, port delays, driving cell and load
+``post_cts.tcl``     timing repair after the clock tree, with propagated clocks
+``make_tracks.tcl``  routing tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5
+``fastroute.tcl``    global routing layer adjustment of 0.3
+``slack.tcl``        slack at one corner, run by the script
+===================  ====================================================================
 
 The stock flow repairs timing at both the slow (1.08 V, 125 C) and the fast
 (1.32 V, -40 C) Liberty corners. Its own repair after the clock tree is
@@ -70,15 +70,15 @@ on commit 2bdc14d (the only corner is tt, because the bench has
 the flow (OpenRCX with the platform's rules, one nominal set for both
 corners).
 
-=========================  ========  ========
+=========================  ========  ==========
 figure                     value     limit
-=========================  ========  ========
+=========================  ========  ==========
 ``route_violations``       0         at most 0
 ``setup_slack_slow_ns``    1.1415    at least 0
 ``hold_slack_slow_ns``     0.3825    at least 0
 ``setup_slack_fast_ns``    1.5842    at least 0
 ``hold_slack_fast_ns``     0.1322    at least 0
-=========================  ========  ========
+=========================  ========  ==========
 
 The worst setup path at the slow corner runs from ``enable`` to the
 ``int_reset`` output. The worst hold paths at the fast corner are the counter
