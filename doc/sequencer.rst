@@ -29,9 +29,12 @@ Self-checking testbench
 moment both ``rst_n`` and ``enable`` are high. The comparison is made
 50 ps after every CLK edge and every pin change. Each output that disagrees
 is reported once in each scenario, with the cycle and the edge count, and
-each burst is also measured on its own and its phases checked by name. The
-real-number model of the loop can later be instantiated on the same pins and
-compared with the same reference.
+each burst is also measured on its own and its phases checked by name.
+
+The loop model (doc/model.rst) runs on the same pins with 10 mV at its
+input. Its data_valid must equal the RTL's after every CLK rise and pin
+change, and its dout must be known while data_valid is high. The model adds
+about 2 minutes to the run. What the model converts is not checked here.
 
 The reference holds the RTL to the following timing, counted in CLK rising
 edges from the release of the pins.

@@ -17,7 +17,7 @@ RTL = [ROOT / "rtl" / "sequencer.sv", GATE_MODEL]
 
 # Bench: top module, its sources, closing line and figure
 BENCHES = {
-    "sequencer_bench": ("sequencer_tb", ["sequencer_tb.sv", "sequencer_expect.sv"],
+    "sequencer_bench": ("sequencer_tb", ["sequencer_tb.sv", "sequencer_expect.sv", ROOT / "model" / "skashunt_model.sv"],
                         r"FINISHED: (?P<checks>\d+) checks, (?P<value>\d+) failures", "failures"),
     "sequencer_reset": ("sequencer_reset_tb", ["sequencer_reset_tb.sv"],
                         r"FINISHED: (?P<checks>\d+) checks after \d+ pin events, (?P<value>\d+) unknown outputs",

@@ -43,6 +43,23 @@ module sequencer_tb;
         .data_valid(data_valid)
     );
 
+    // Loop model on the same pins, with a small positive input
+    wire model_dout, model_data_valid;
+
+    skashunt_model model (
+        .inp(0.01),
+        .inn(0.0),
+        .clk(clk),
+        .rst_n(rst_n),
+        .enable(enable),
+        .burst_len(burst_len),
+        .iref(2e-6),
+        .dout(model_dout),
+        .data_valid(model_data_valid),
+        .vdd(1.2),
+        .vss(0.0)
+    );
+
     sequencer_expect #(
         .POWER_UP(POWER_UP),
         .BIAS_CYCLES(BIAS_CYCLES),
@@ -107,6 +124,25 @@ module sequencer_tb;
             end
     endtask
 
+    // Compare the model's pins with the RTL's
+    logic model_reported = 1'b0;
+
+    task automatic compare_model(input string moment);
+        checks++;
+        if (model_reported) return;
+        if (model_data_valid !== data_valid) begin
+            model_reported = 1'b1;
+            fail("model data_valid against the RTL",
+                 $sformatf("%b where the RTL gives %b %s, cycle %0d", model_data_valid, data_valid, moment, cycle));
+        end else if (model_data_valid === 1'b1 && $isunknown(model_dout)) begin
+            model_reported = 1'b1;
+            fail("model dout", $sformatf("unknown while data_valid is high %s, cycle %0d", moment, cycle));
+        end
+    endtask
+
+    always @(posedge clk) #0.05 compare_model("after CLK rise");
+    always @(rst_n, enable) #0.05 compare_model("after a pin change");
+
     always @(posedge clk) #0.05 compare("after CLK rise");
     always @(negedge clk) #0.05 compare("after CLK fall");
     always @(rst_n, enable) #0.05 compare("after a pin change");
@@ -118,6 +154,7 @@ module sequencer_tb;
         scenario_failures = failures;
         scenario = name;
         reported = 3'b000;
+        model_reported = 1'b0;
         $display("scenario: %s", name);
     endtask
 
