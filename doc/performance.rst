@@ -392,3 +392,7 @@ comparator         each corner  1     458 to 469 s
 The sine run still misses its 15 minutes (19.3 min). Alone on the machine
 it takes 12.5 to 13.7 min (section above), so the rest comes from sharing
 the cores with the other benches.
+
+A later run of commit 067184c, which adds the sequencer's flow, testbench
+and reset test, exited 0 after 1771 s while three trial simulations shared
+the machine. Its sine run took 1029 s and its modulator runs 813 to 1019 s.

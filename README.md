@@ -27,8 +27,8 @@ xschem schematics with estimated wire loads, the top level is SPICE and the
 sequencer is its RTL, replayed from PWL sources in the long transients, or
 its synthesised transistor netlist where the row says so. The model is not
 built yet. Every figure in the table comes from one whole run of `.ci/run`
-in a fresh clone of commit 973d543 with an empty HOME (`signoff run` on both
-configurations, 1748 s on this 8-core machine), on the comparator with MEQ
+in a fresh clone of commit 067184c with an empty HOME (`signoff run` on both
+configurations, 1771 s on this 8-core machine), on the comparator with MEQ
 and MLP (doc/notes/comparator_eld_memory.rst). The whole list of what is
 still open is `signoff/pending`.
 
@@ -64,8 +64,9 @@ Gm-C and DAC offsets are referred to the shunt, the comparator's to v2. The
 powerdown_clocked row binds at tt only and prints the other corners.
 
 The sequencer's RTL passes its self-checking testbench (`sequencer_bench`,
-0 failures) and its reset test (`sequencer_reset`, 0 unknown outputs), which
-run once in Icarus outside the CI run above (doc/sequencer.rst).
+0 failures, with the first cut of the loop model on the same pins) and its
+reset test (`sequencer_reset`, 0 unknown outputs), which run once in Icarus
+(doc/sequencer.rst).
 
 The wake-time stretch goal of 200 ns is missed (299 ns), because N_bias and
 N_settle are 40 and 32 cycles.
