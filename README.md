@@ -25,8 +25,9 @@ The comparator is drawn and extracted (C only), and every bench of the
 modulator simulates its extraction. The other analog blocks are their
 xschem schematics with estimated wire loads, the top level is SPICE and the
 sequencer is its RTL, replayed from PWL sources in the long transients, or
-its synthesised transistor netlist where the row says so. The model is not
-built yet. Every figure in the table comes from one whole run of `.ci/run`
+its synthesised transistor netlist where the row says so. The loop model
+has a first cut that runs with design values only (doc/model.rst), and its
+rows are open. Every figure in the table comes from one whole run of `.ci/run`
 in a fresh clone of commit 067184c with an empty HOME (`signoff run` on both
 configurations, 1771 s on this 8-core machine), on the comparator with MEQ
 and MLP (doc/notes/comparator_eld_memory.rst). The whole list of what is
@@ -139,11 +140,12 @@ with `bash .ci/run`.
 | `layout/` | the comparator's Magic script |
 | `rtl/` | the sequencer in SystemVerilog |
 | `flow/` | the sequencer's ORFS settings and constraints |
+| `model/` | the real-number loop model and its tone testbench |
 | `benches/` | ngspice decks and the command benches in Python |
 | `measure/` | bitstream measurements (triangular-weighted mean, tone amplitude) |
 | `scripts/` | synthesis, place and route, netlist conversion and the bench clock generator |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | loop design, design review table, range crossings, long runs, performance, the sequencer's place and route, and design notes |
+| `doc/` | loop design, error budget, loop model, design review table, range crossings, long runs, performance, the sequencer's verification and place and route, and design notes |
 | `tests/` | pytest tests, planted faults and test inputs |
 
 ## Planted faults
