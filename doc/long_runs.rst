@@ -88,9 +88,22 @@ kept, run through ``signoff sim`` at the three locked corners on commit
 - The rppd input resistors. A 2/11.3 um resistor swept over ±50 mV has a
   cubic term of 9e-6 /V^2 and a quadratic one of 1.6e-6 /V, far too small.
 
-The source of HD3 is still open. Its growth towards slow_cold points to
-something at the first integrator that slows with the devices, because
-errors after it are shaped by the loop.
+Three shorter tones at slow_cold then swapped one block at a time for an
+ideal one: 2048 data cycles at bin 2 (244 kHz), the same deck as
+``spectrum`` otherwise, in scratch configurations on commit 8549bf6. Bin 2
+lies inside the Hann window's DC lobe, so the harmonics were taken by a
+least-squares fit of the tone and its second and third harmonic with Hann
+weights.
+
+================================================  ======  ==========
+variant                                           HD3     tone
+================================================  ======  ==========
+as designed                                       -66.3   0.718 FS
+DAC as an ideal 115 uA RZ source on dp, dn, clk   -66.9   0.708 FS
+rppd input resistors as ideal 1628 ohm            -66.0   0.718 FS
+================================================  ======  ==========
+
+HD3 is in dBc. Neither the DAC nor the input resistors carry it.
 
 An earlier run on commit a862e28, the comparator before MEQ and MLP, gave
 64.16 dB at tt (HD2 -69.16, HD3 -65.60 dBc) and 68.50 dB at fast_hot
