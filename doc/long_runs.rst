@@ -101,9 +101,23 @@ variant                                           HD3     tone
 as designed                                       -66.3   0.718 FS
 DAC as an ideal 115 uA RZ source on dp, dn, clk   -66.9   0.708 FS
 rppd input resistors as ideal 1628 ohm            -66.0   0.718 FS
+ff_gm inputs behind ideal buffers of v1           -66.5   0.718 FS
+ff_gm and Gm-C inputs behind ideal buffers of v1  -66.6   0.718 FS
 ================================================  ======  ==========
 
-HD3 is in dBc. Neither the DAC nor the input resistors carry it.
+HD3 is in dBc. Neither the DAC nor the input resistors carry it, nor any
+charge that the feed-forward stage or the Gm-C input pair kick back into v1.
+The last two runs were on commit 067184c, with the same circuits.
+
+The loop model (doc/model.rst) was then run with the slow_cold figures of
+``loop_weights`` from the CI run of commit 067184c (Idac 115.4 uA, 2 (Cd +
+Ccm/2) of 200.4 pF, feed-forward weight 3.09, Gm-C unity-gain 33.55 MHz,
+trip points ±4.58 mV) and the Gm-C's DC gain of 607 (``gmc_ac``, commit
+dbdc9b4), its other parameters at their design values and without noise or
+jitter. It gives HD3 of -78.0 dBc and 76.8 dB, against -96.5 dBc and
+82.3 dB with the design values. The loop's own dynamics with the weights of
+slow_cold thus account for part of the harmonic, but 12 dB less than the
+transistors show.
 
 An earlier run on commit a862e28, the comparator before MEQ and MLP, gave
 64.16 dB at tt (HD2 -69.16, HD3 -65.60 dBc) and 68.50 dB at fast_hot
