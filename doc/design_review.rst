@@ -264,7 +264,7 @@ Review of the first cut
    * - R5
      - A 4096-cycle tone gives 62.5 to 65.7 dB SNDR, set by HD2 and HD3.
      - major
-     - HD2 was the DAC's memory (R3). Between the long tones of commits a862e28 and dbdc9b4, which differ by MEQ and MLP, the reference fixture and the step cap, both harmonics fell at tt. ``make spectrum`` runs the long tone. The source of HD3 is not found: the Gm-C's cubic term, the input resistors and the DAC were ruled out (doc/long_runs.rst).
+     - HD2 was the DAC's memory (R3). Between the long tones of commits a862e28 and dbdc9b4, which differ by MEQ and MLP, the reference fixture and the step cap, both harmonics fell at tt. ``make spectrum`` runs the long tone. The source of HD3 is not found: the Gm-C's cubic term, the input resistors, the DAC and kickback into v1 from the feed-forward and Gm-C inputs were ruled out, and the model puts the loop's own share at slow_cold near -78 dBc (doc/long_runs.rst).
      - ``make spectrum`` (4096 data cycles, bin 4 of 4096, Hann window, 1 MHz band) on commit a862e28: 64.16 dB at tt (HD2 -69.16, HD3 -65.60 dBc) and 68.50 dB at fast_hot (HD2 -70.42, HD3 -68.97 dBc); at slow_cold ngspice stopped with its time step too small at iref. On commit dbdc9b4, with MEQ and MLP in the comparator and the step capped at 50 ps: 67.08, 64.54 and 66.16 dB at tt, slow_cold and fast_hot, HD2 -72.88, -72.65 and -70.98 dBc, HD3 -67.56, -65.33 and -68.80 dBc (doc/long_runs.rst).
      - open: slow_cold below the 66 dB aim, and with thermal noise an estimated 63.88 dB there (doc/error_budget.rst), listed in signoff/pending
    * - R6
