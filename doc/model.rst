@@ -50,7 +50,7 @@ pd and int_reset low once data_valid rises, so that one continuous record
 outlasts the burst's 4096 cycles. ``model/run_tone.py`` takes the spectrum
 with a Hann window in the 1 MHz band.
 
-With the defaults (model, commit of this section, seed 1), the SNDR is
+With the defaults (model, ``make model-tone`` on commit 8549bf6, seed 1), the SNDR is
 71.84 dB, with HD2 at -88.56 dBc and HD3 at -86.29 dBc. Seed 3 gives
 70.56 dB. With noise and jitter set to zero it is 82.30 dB, against 77 to
 82 dB for the sampled calculation of the loop design. The run takes 13 s.

@@ -103,9 +103,11 @@ the phase checks see it, and ``sequencer_bench`` must fail.
 Results
 -------
 
-The figures come from ``signoff sim signoff/skashunt.toml sequencer_bench
-sequencer_reset`` on commit d4a63f0, run once as the rows ask (reported at
-tt). With the planted fault applied to a scratch copy of the same commit,
+The figures come from the whole ``.ci/run`` of commit 067184c in a fresh
+clone, where both benches run once as the rows ask (reported at tt), with
+the loop model beside the RTL in ``sequencer_bench``. Without the model, on
+commit d4a63f0, the testbench made 804486 checks with 0 failures. With the
+planted fault applied to a scratch copy of commit d4a63f0,
 ``signoff sim signoff/skashunt.toml sequencer_bench`` gives 288 failures.
 Of these, 278 are bias phases of 32 cycles and settle phases of 40, and 10
 are outputs against the reference. No wake check fails, because the wake
@@ -114,7 +116,7 @@ stays 75 cycles.
 =================  ===============  ==========  ===========================
 row                figure           limit       checks made
 =================  ===============  ==========  ===========================
-sequencer_bench    0 failures       at most 0   804486
+sequencer_bench    0 failures       at most 0   1207479
 sequencer_reset    0 unknown        at most 0   387851, after 3180 pin
                    outputs                      events
 =================  ===============  ==========  ===========================
