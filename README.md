@@ -92,7 +92,7 @@ tt, slow_cold and fast_hot, against an aim of 66 dB before noise. After
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | analog in | shunt through 100 ohm per side, common mode 0 to 0.2 V, ±100 mV differential full scale |
 | iref | analog | 0.6 V over a 300 kohm rppd (2 uA) drawn out of the pin by the chip, on in power-down too |
-| clk | in | 250 MHz, 50% duty, 50 ps edges |
+| clk | in | 250 MHz, 50% duty, 50 ps edges. The DAC pulse lasts the high time, so the gain changes by 2% for each 1% of duty-cycle error at the pin |
 | rst_n | in | asynchronous reset, active low; released while enable is high, it starts a burst as a rising enable does |
 | enable | in | a rising edge starts a burst, a low level puts the IP to sleep at once |
 | burst_len[5:0] | in | burst of 64 (burst_len + 1) data-valid cycles, stable from enable until 8 clocks after data_valid rises |
@@ -102,9 +102,10 @@ tt, slow_cold and fast_hot, against an aim of 66 dB before noise. After
 The chip puts the IP to sleep by lowering `enable`. The sleep starts at once,
 with or without a clock: the pins gate `pd` and `data_valid` directly. While
 `enable` is low the clock may keep running or stop. The clock generator and
-every flop of the sequencer are gated, so the supply current is the same
-few microamps either way (`powerdown` with the clock stopped,
-`powerdown_clocked` with it running). A burst ends in power-down on its own,
+every flop of the sequencer are gated, so the supply current stays at a few
+microamps (`powerdown` with the clock stopped, `powerdown_clocked` with it
+running), but at fast_hot it rises from 8.57 uA with the clock stopped to
+11.83 uA with it running. Stop the clock in power-down on a hot die. A burst ends in power-down on its own,
 and `enable` must fall before the next rising edge can start another. After
 the chip's reference current starts, allow a few milliseconds before the
 first burst, because the DAC's gate line is filtered at about 2 kHz.
