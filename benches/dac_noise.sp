@@ -3,7 +3,7 @@ DAC output current noise with its bias line
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vref ref06 0 DC 0.6 AC 1
-XRref ref06 ref_s 0 rppd w=0.5u l=583u m=1 b=0
+XRref ref06 ref_s 0 rppd w=0.5u l=590.5u m=1 b=0
 Vsense ref_s 0 0
 Fref iref 0 Vsense 1
 Vpd pd 0 0

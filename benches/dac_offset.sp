@@ -4,7 +4,7 @@ DAC pair offset from mismatch
 Vdd vdd 0 {vdd}
 Vdump vss_dac 0 0
 Vref ref06 0 0.6
-XRref ref06 ref_s 0 rppd w=0.5u l=583u m=1 b=0
+XRref ref06 ref_s 0 rppd w=0.5u l=590.5u m=1 b=0
 Vsense ref_s 0 0
 Fref iref 0 Vsense 1
 Vpd pd 0 0

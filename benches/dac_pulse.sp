@@ -4,10 +4,16 @@ DAC pulse charge from the clock pin
 Vdd vdd 0 {vdd}
 Vdump vss_dac 0 0
 Vref ref06 0 0.6
-XRref ref06 ref_s 0 rppd w=0.5u l=583u m=1 b=0
+* the reference: a kit rppd of 300 kohm at tt by the kit model, 2.000 uA
+XRref ref06 ref_s 0 rppd w=0.5u l=590.5u m=1 b=0
 Vsense ref_s 0 0
 Fref iref 0 Vsense 1
-Vpd pd 0 0
+
+* power-down: low from time zero in the first run; in the second run high
+* at the operating point, the state after a long sleep, and low from 20 ns,
+* as at the start of every burst
+.param pdon=0
+Vpd pd 0 PWL(0 {pdon*vdd} 20n {pdon*vdd} 20.05n 0)
 
 * 250 MHz clock, 50 ps edges, 50 ohm source
 * The clock has no jitter here, because this bench measures each pulse's
@@ -50,12 +56,15 @@ Vreset reset 0 0
 Xint inp inn v1p v1n reset 0 integrator1
 .ic v(v1p)={vin_cm+0.05} v(v1n)={vin_cm+0.05}
 
-* three pattern periods to settle, then one measured period of 32 ns
-.tran 20p 132n
+* pd low from time zero: three pattern periods to settle, then one measured
+* period of 32 ns. Woken at 20 ns: the period that starts 227 ns after time
+* zero, at the phase of the first run's, when the dump level has settled.
+* The gate line's time constant is about 80 us, so it holds there the level
+* that it keeps through a burst.
 .save i(Vap) i(Van) i(Vdump)
 
 .control
-run
+tran 20p 132n
 meas tran qp integ i(Vap) from=99n to=131n
 meas tran qn integ i(Van) from=99n to=131n
 meas tran qd integ i(Vdump) from=99n to=131n
@@ -73,5 +82,16 @@ echo "pulse_error_pct = $&worst"
 echo "idac_ua = $&idac"
 echo "pulse_error_p_pct = $&err_p"
 echo "pulse_error_n_pct = $&err_n"
+
+* the same pattern period after waking from the power-down operating point
+let qlow = qp+qn
+set qlow_v = "$&qlow"
+alterparam pdon=1
+reset
+tran 20p 260n
+meas tran qpw integ i(Vap) from=227n to=259n
+meas tran qnw integ i(Van) from=227n to=259n
+let wake_err = ((qpw+qnw)/$qlow_v - 1)*100
+echo "wake_charge_pct = $&wake_err"
 .endc
 .end
