@@ -16,16 +16,16 @@ C {ipin.sym} -400 -120 0 0 {name=p_vbc lab=vbc}
 C {ipin.sym} -400 -80 0 0 {name=p_pd lab=pd}
 C {iopin.sym} -400 -40 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 0 0 0 {name=p_vss lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RSRC w=10u l=45.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RSRC w=10u l=44.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=deg}
-T {1.2 kohm, 0.15 V degeneration against flicker noise and gate leakage} 40 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MSRC l=1.5u w=187.5u ng=125 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.17 kohm, 0.15 V degeneration against flicker noise and gate leakage. Its length sets the burst's Idac to Rtot/0.2 V at tt with the filter's gate-current drop (63.6 times RREF against 64.5 for the devices)} 40 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MSRC l=1.5u w=193.5u ng=129 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l3 sig_type=std_logic lab=src}
 C {lab_pin.sym} 280 0 0 0 {name=l4 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=deg}
 C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=vdd}
-T {125 uA, 62.5 times the reference diode} 340 45 0 0 0.2 0.2 {}
+T {126 uA at tt in a burst, 129 fingers against the reference diode's 2: the gate current of the filter line lowers it 1.0 to 3.3 percent} 340 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MCAS l=0.3u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l7 sig_type=std_logic lab=top}
 C {lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=vbc}
@@ -69,10 +69,16 @@ C {lab_pin.sym} -20 300 0 0 {name=l32 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 20 270 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 300 0 0 {name=l34 sig_type=std_logic lab=vdd}
 T {cascode off in power-down} 40 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CKICK model=cap_cmim w=18.4u l=18.4u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 270 0 0 {name=l35 sig_type=std_logic lab=pdb}
+C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CKICK model=cap_cmim w=8.24u l=8.24u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 270 0 0 {name=l35 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 300 330 0 0 {name=l36 sig_type=std_logic lab=vbp}
-T {cancels the kick that the source gate gives vbp at wake-up} 340 345 0 0 0.2 0.2 {}
+T {about 0.1 pF: with MBAL, cancels the kick that the source gate gives vbp at wake-up (dac_pulse wake case)} 340 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MBAL l=1.5u w=151.5u ng=101 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 330 0 0 {name=l80 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1180 300 0 0 {name=l81 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1220 270 0 0 {name=l82 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1220 300 0 0 {name=l83 sig_type=std_logic lab=vdd}
+T {gate-leakage balance of MSRC: inverted (source and drain at vdd) while active, off in power-down, so the filter line carries the same gate current and charge in both states} 1240 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=CWTOP model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l37 sig_type=std_logic lab=top}
 C {lab_pin.sym} 600 330 0 0 {name=l38 sig_type=std_logic lab=vss}

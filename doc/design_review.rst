@@ -310,3 +310,10 @@ Review of the first cut
      - ``make overload`` records it (doc/long_runs.rst).
      - ``make overload`` with a triangular-weighted 64-cycle mean: 194, 210 and 190 cycles at tt, slow_cold and fast_hot (commit dbdc9b4, doc/long_runs.rst). A plain mean found no recovery at slow_cold, because it keeps about one bit of quantisation error.
      - done
+   * - R12
+     - With a 2 uA reference the span missed at every corner: the DAC gate
+       line kept its power-down level through bursts.
+     - major
+     - MBAL balances the source's gate current; 129 source fingers.
+     - ``dac_pulse`` wake case; span row.
+     - done

@@ -1,8 +1,9 @@
 DAC and bias design notes
 =========================
 
-The outer DAC is one cascoded PMOS source of 125 uA (``MSRC`` with 0.15 V of
-rppd degeneration, its gate on the filtered line ``vbp_dac``). A PMOS clock
+The outer DAC is one cascoded PMOS source (``MSRC``, 129 fingers against the
+reference diode's 2, with 0.15 V of rppd degeneration, its gate on the
+filtered line ``vbp_dac``), 126 uA at tt in a burst. A PMOS clock
 pair steers the current either through the data pair into v1p or v1n while
 clk is high, or through the dump path while clk is low. The clock pair's
 bodies sit at vdd, so the body effect keeps both switches saturated with v1 at
@@ -31,6 +32,37 @@ reads Idac there. In power-down its tail is cut, and ``dlev`` settles within
 gate at its input, so that no gate sits in the clock chain. The first inverter
 of each phase has a 1.2 um pull-up against the kit's 1.12 um, which centers the
 pulse charge over the corners.
+
+Gate line
+---------
+
+``vbp_dac`` is the reference diode's gate through 2.2 Mohm of rppd into
+43 pF to vdd, never switched, so the reference noise is filtered at 100 kHz.
+The gate current of ``MSRC`` flows through that resistor, and it depends on
+the source's state: while the DAC is active the source sits 0.15 V below vdd
+and the device is saturated, and in power-down the source and drain both sit
+at vdd with the whole channel inverted, which draws about six times as much.
+The filter's 80 us time constant holds the level of the last state through a
+burst. ``MBAL`` (101 fingers of the source's kind, 1.5 um long, bulk at vdd,
+source and drain on pdb) is inverted while the DAC is active and off in
+power-down, so the line carries about the same gate current, and about the
+same channel charge, in both states.
+
+An operating-point deck of the bias block and the DAC (not kept) puts the
+line 4.10, 1.60 and 10.77 mV above the diode's gate while active and 4.23,
+1.66 and 10.11 mV in power-down at tt, slow_cold and fast_hot. The drop
+lowers Idac by about 1.6, 1.0 and 3.3% against an ideal line in both
+states. The source's 129 fingers and ``RSRC``'s length set the burst's Idac
+so that the full scale, Rtot times Idac over 2, is near 100 mV with that drop
+in place. The power-down and active levels differ by 0.13, 0.06 and
+0.65 mV, or about 0.05, 0.02 and 0.2% of Idac, which is how much the gain
+of a burst after a long active spell differs from one after a long sleep.
+
+At wake-up the source's channel shrinks and MBAL's forms, and ``CKICK``,
+about 0.1 pF from pd to the line, takes up the difference.
+``dac_pulse`` wakes the DAC from the power-down operating point and compares
+the charge of a pattern period inside the first burst's data with the same
+period with pd low from time zero (row ``dac_wake_charge``, ±0.2%).
 
 Results
 -------
@@ -105,10 +137,11 @@ Design notes
 Gate leakage through the filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first DAC source (250 um by 8 um) drew about 5 nA of gate current through
-the 3 Mohm filter resistor, which dropped 16 mV and cut Idac by 10%. A source
-of 281 um2 with 0.15 V of source degeneration keeps the drop under 2 mV. For
-the same reason the dump-level regulator takes its tail current from a
-resistor, not from a mirror on ``vbp_dac``.
+the 3 Mohm filter resistor, which dropped 16 mV and cut Idac by 10%. The
+source was made 1.5 um long with 0.15 V of degeneration, and the dump-level
+regulator takes its tail current from a resistor, not from a mirror on
+``vbp_dac``. The gate current of the present source and its balance device
+is described under "Gate line" below.
 
 Flicker noise of the DAC source
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -142,8 +175,9 @@ vbp kick at wake-up
 ~~~~~~~~~~~~~~~~~~~
 The source's gate capacitance pulled vbp down 13.7 mV at wake-up, a 4.5% Idac
 error lasting about 80 us through the 2 kHz filter. A 0.5 pF capacitor from
-pdb to vbp cancels it, and 65 fF from pdb to iref does the same for the bias
-mirrors.
+pdb to vbp cancelled it at first. MBAL's channel now returns most of that
+charge, and a capacitor of about 0.1 pF from pd cancels the rest (see "Gate
+line"). 65 fF from pdb to iref does the same for the bias mirrors.
 
 Charge per pulse depended on the previous decision
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -194,3 +228,37 @@ slow_cold, but the operating point still failed at ss, -40 C with bcs passives
 bench now starts Newton near the biased state with nodesets on the bias line,
 the source and the cascode, and it converges at all nine corners. It still
 withholds its noise figures when Idac is under 100 uA.
+
+Burst gain set by the gate line's power-down level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the reference drawn as a kit rppd of 300 kohm at tt by the kit model
+(w 0.5 um, l 590.5 um, 2.000 uA), the span was 143.88, 145.03 and
+144.78% FS at tt, slow_cold and fast_hot against 137.5 to 142.5% FS. The
+bench fixture had drawn l 577 um, 293.1 kohm by the kit model, and its
+2.3% more current hid most of the error; the DAC benches drew l 583 um.
+
+There were two causes. The source's gate current through the 2.2 Mohm
+filter was 0.31 nA at tt while active and 1.9 nA in power-down, where the
+source and drain rise to vdd, so after a sleep the line sat 3.8, 1.4 and
+10.2 mV higher and held that through the burst. Woken from the power-down
+operating point, the DAC gave 1.56, 0.86 and 3.38% less charge than with pd
+low from time zero (``dac_pulse``'s wake case on the old DAC). The DAC
+benches held pd low from time zero, so they never showed it. Second, with
+pd low from time zero Idac was 62.0, 61.5 and 62.5 times iref, against
+the 62.7, 63.1 and 62.4 that the input resistors with the 100 ohm source
+ask: RREF over RSRC was 61.8 by the kit model, not 62.5, and the diode's
+and the source's drain voltages differ by up to 0.3 V over the corners
+(operating points of the bias block and the DAC).
+
+Three placements of a balance device were tried in scratch decks, each with
+the source's kind and length on the line. With source, drain and bulk on
+pdb it accumulated in power-down, and its kick at wake-up was twice the
+source's (+25.6 mV on the line at tt with 95 fingers, against the source's
+-12.2 mV). With all three switched to iref in power-down, each sleep would
+dump its channel charge, about 0.8 pC judged by its kick at wake-up, into
+the iref pin. With source and drain on pdb and the bulk at vdd (kept), the
+kick left over was +2.2 to +3.4 mV over the corners, which the 0.1 pF
+``CKICK`` from pd now takes up in place of the 0.5 pF from pdb. The source
+went from 125 to 129 fingers and ``RSRC`` from 45.9 to 44.6 um, which centres
+the span with the line's drop in place. The present figures are under
+"Gate line" and in the README.
