@@ -48,6 +48,12 @@ Vreset reset 0 0
 Xint inp inn v1p v1n reset 0 integrator1
 .ic v(v1p)={vin_cm+0.05} v(v1n)={vin_cm+0.05}
 
+* A start near the biased state, as in dac_noise, lets the operating point
+* converge at slow_cold for every sample (sample 23 stopped with its time
+* step too small without it).
+.nodeset v(vbp)={vdd-0.66} v(iref)={vdd-0.66} v(xbias.ref_s)={vdd-0.15}
+.nodeset v(xdac.deg)={vdd-0.15} v(xdac.src)={vdd-0.5} v(xdac.top)={vdd-0.56}
+
 * settle for 16 ns, then average over eight whole cycles
 * The common-mode charge of a cycle sets the settling. After 16 ns at tt it is
 * within its cycle-to-cycle scatter of 0.05%. The pair's offset settles in 8 ns.
