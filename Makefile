@@ -133,11 +133,11 @@ overload: all $(LONG)
 	signoff sim $(LONG) overload --corner tt,slow_cold,fast_hot -j 3 --out build/long/overload
 
 # Each block's shortest bench at the range crossings, and the whole modulator
-# at the two crossings where the span has least margin
+# at every crossing
 CROSSINGS := ss_cold_lo_bcs,ff_hot_lo_bcs,ff_hot_lo_wcs,ss_hot_lo_wcs,ff_cold_hi_wcs,ss_cold_hi_bcs
 CROSSING_BENCHES := comparator cmp_range cmp_offset loop_weights gmc_loop startup gmc_ac gmc_op gmc_noise ff_op \
                     dac_pulse dac_noise dac_pattern noise powerdown_clocked
-CROSSING_MODULATOR := ss_hot_lo_wcs,ss_cold_lo_bcs
+CROSSING_MODULATOR := $(CROSSINGS)
 
 crossings: all
 	python3 scripts/crossings_config.py build/crossings

@@ -6,8 +6,7 @@ devices with hot and high supply. The crossings below mix them, and each
 block's shortest bench was run once at each of them, outside CI. You repeat
 the whole set with ``make crossings``, which writes a configuration with
 these corners into ``build/crossings/`` (``scripts/crossings_config.py``)
-and runs every block bench there, and the modulator at the two crossings
-where its span had least margin.
+and runs every block bench and the modulator there.
 
 ================  =======  ======  =====  =========  ======
 crossing          process  vdd     temp   passives   vin_cm
@@ -144,34 +143,47 @@ ff_cold_hi_wcs (0.50 and 0.54), where the trip points are the largest of all
 corners. The trip points at ss_cold_hi_bcs moved in from +4.69 / -5.22 mV,
 which took its B from 1.29 to 1.53.
 
-Modulator at two crossings
---------------------------
+Modulator and DAC wake-up at the crossings
+------------------------------------------
 
-The whole modulator bench ran at the crossing where the ELD is still lost
-(ss_hot_lo_wcs) and at the one with the largest v2 weight and the least span
-margin in earlier runs (ss_cold_lo_bcs), with ``signoff sim
-build/crossings/skashunt.toml modulator`` on commit 1279a4a (comparator
-extracted from its layout with MEQ and MLP, the other blocks schematic, the
-sequencer replayed). The figures are those of the modulator rows.
+The whole modulator bench and ``dac_pulse`` ran at the six crossings with
+``signoff sim build/crossings/skashunt.toml modulator dac_pulse`` on the
+sources of commit 19ada1c (the reference fixture at 2.000 uA by the kit
+model, the DAC with MBAL, comparator extracted from its layout with MEQ and
+MLP, the other blocks schematic, the sequencer replayed). The figures are
+those of the modulator rows and of ``dac_pulse``.
 
-==========================  ==============  ==============  ===========
-figure                      ss_hot_lo_wcs   ss_cold_lo_bcs  limit
-==========================  ==============  ==============  ===========
-span                        142.08% FS      138.37% FS      137.5 to 142.5% FS
-enable to data-valid        299.27 ns       299.28 ns       ≤ 400 ns
-active power                0.937 mW        1.052 mW        ≤ 1.3 mW
-sleep error                 0.000% FS       0.000% FS       ≤ 0.5% FS
-Cac stored                  0.308 mV        0.186 mV        ≤ 0.3 mV (project row)
-v2 mean at ±70% FS          +5.2 / -3.5 mV  +8.3 / -7.8 mV
-v2 peak                     8.4 mV          13.7 mV
-==========================  ==============  ==============  ===========
+================  ==========  =========  ========  ===========  =========  =========
+crossing          span        Cac        active    sleep        DAC wake   DAC pulse
+                              stored     power     error        charge     charge
+================  ==========  =========  ========  ===========  =========  =========
+ss_cold_lo_bcs    139.03% FS  0.187 mV   1.036 mW  0.012% FS    -0.24%     -0.023%
+ff_hot_lo_bcs     142.02% FS  0.114 mV   1.143 mW  0.012% FS    -0.21%     -0.107%
+ff_hot_lo_wcs     144.08% FS  0.143 mV   1.002 mW  0.000% FS    +0.16%     -0.114%
+ss_hot_lo_wcs     141.01% FS  0.306 mV   0.925 mW  0.024% FS    -0.05%     -0.038%
+ff_cold_hi_wcs    140.82% FS  0.082 mV   1.315 mW  0.012% FS    +0.27%     -0.125%
+ss_cold_hi_bcs    137.04% FS  0.084 mV   1.399 mW  0.024% FS    -0.08%     -0.099%
+================  ==========  =========  ========  ===========  =========  =========
 
-The loop converts at both, the ELD's loss at ss_hot_lo_wcs included, and the
-span is met with 0.42% FS of margin at ss_hot_lo_wcs and 0.87% FS at
-ss_cold_lo_bcs. The offset that Cac stores reaches 0.308 mV at ss_hot_lo_wcs,
-over the project's 0.3 mV row, which is listed in signoff/pending. The
-two runs do not show the loop's stability margin without the ELD, which
-only a long tone at that crossing would show.
+Data-valid rises 299.2 to 299.3 ns after enable at every crossing. The span
+leaves its 137.5 to 142.5% FS at ff_hot_lo_wcs (144.08) and ss_cold_hi_bcs
+(137.04). An operating-point deck of the bias block and the DAC (not kept)
+splits it: Idac over iref with an ideal gate line is 64.2 and 63.9 there,
+inside the 63.3 to 64.4 that it takes at the locked corners, but the gate
+current's drop
+across the filter costs 4.2% of Idac at ff_hot_lo_wcs against 0.6% at
+ss_cold_hi_bcs, and the 100 ohm source, which does not follow the rppd
+corner, asks 63.4 and 62.0 of the mirror against 62.7 at tt. At the locked
+corners the two effects partly cancel; at these two crossings they add. A
+smaller drop needs less gate current on the line or a smaller filter
+resistor with more capacitance, which is listed in signoff/pending. The DAC's
+wake charge leaves ±0.2% at ss_cold_lo_bcs, ff_hot_lo_bcs and
+ff_cold_hi_wcs. ``CKICK`` was sized at the locked corners only, and the
+wake charge at each crossing was not split between the line's two levels and
+the kick. The offset that Cac stores reaches 0.306 mV at ss_hot_lo_wcs, over the
+project's 0.3 mV row, as on commit 1279a4a (0.308 mV). Active power passes
+1.3 mW at ff_cold_hi_wcs and ss_cold_hi_bcs, where the specification does
+not bind it.
 
 Comparator blocks, start-up and clocked power-down with MEQ and MLP
 --------------------------------------------------------------------

@@ -42,8 +42,8 @@ startup       tt, slow_cold, fast_hot      1.3 min each
 gmc_loop      tt, slow_cold, fast_hot      3 s each
 ============  ===========================  ==========
 
-The whole of CI meets its 30-minute aim. The sine run misses its 15-minute
-aim, which is listed in signoff/pending.
+The whole of CI met its 30-minute aim in that run, and the sine run missed
+its 15-minute aim.
 
 Benches added since
 ===================
@@ -232,8 +232,8 @@ powerdown          fast_hot     11 min
 comparator         each corner  9 min
 =================  ===========  ==========================
 
-The whole of CI still misses its 30-minute aim, and the sine run its
-15 minutes, which is listed in signoff/pending.
+In that run the whole of CI missed its 30-minute aim, and the sine run its
+15 minutes.
 
 Cost of a replayed cycle
 ========================
@@ -389,10 +389,19 @@ powerdown_clocked  slow_cold    1     530 s
 comparator         each corner  1     458 to 469 s
 =================  ===========  ====  ==============
 
-The sine run still misses its 15 minutes (19.3 min). Alone on the machine
+The sine run missed its 15 minutes there (19.3 min). Alone on the machine
 it takes 12.5 to 13.7 min (section above), so the rest comes from sharing
 the cores with the other benches.
 
 A later run of commit 067184c, which adds the sequencer's flow, testbench
 and reset test, exited 0 after 1771 s while three trial simulations shared
 the machine. Its sine run took 1029 s and its modulator runs 813 to 1019 s.
+
+The run of commit 1b34063 (reference fixture at 2.000 uA, the DAC with
+MBAL, ``dac_pulse`` with its wake case) exited 0 after 1599 s with nothing
+else running. Its sine run took 831 s (13.9 min), within its 15 minutes,
+its modulator runs 691 to 828 s, ``cmp_offset`` 727 s, ``dac_offset`` 285
+to 588 s a corner and ``dac_pulse`` 96 to 104 s a corner, twice its old
+time because it now runs twice. An earlier run of commit 19ada1c took
+1708 s and failed on one ``dac_offset`` sample whose operating point did
+not converge; commit 1b34063 gives that bench nodesets.

@@ -67,35 +67,41 @@ period with pd low from time zero (row ``dac_wake_charge``, ±0.2%).
 Results
 -------
 
-Every figure below comes from ``signoff sim`` on the schematic, with the
-three locked corners from ``signoff/skashunt.toml`` and the six range
-crossings from the configuration that ``scripts/crossings_config.py``
-writes, both run through copies whose schematic path pointed at the netlists
-of these sources. The pulse error is the charge per pulse against Idac
-times T/2, worst of both sides, from ``dac_pulse``. The memory is a pulse
-after a change of decision minus one after a repeat, in % of the mean pulse,
-worst of both sides and of 50%, 70% and 90% ones, from ``dac_pattern``. The
-noise is the DAC and its bias line at the shunt at 100 kHz, after the 50%
-duty, from ``dac_noise``. It is an estimate from ``.noise``.
+The figures below come from the schematic. At the three locked corners
+they are those of the CI run of commit 1b34063, but for the noise, which is
+``signoff sim signoff/skashunt.toml dac_noise`` on the same sources; at the
+six range crossings they come from ``signoff sim`` of ``dac_pulse`` with the
+configuration that ``scripts/crossings_config.py`` writes, on the sources of
+commit 19ada1c. The pulse error is the charge per pulse against Idac times
+T/2, worst of both sides, and the wake charge the charge of a pattern
+period after waking from the power-down operating point against pd low
+from time zero, both from ``dac_pulse``. The memory is a pulse after a
+change of decision minus one after a repeat, in % of the mean pulse, worst
+of both sides and of 50%, 70% and 90% ones, from ``dac_pattern``. The noise
+is the DAC and its bias line at the shunt at 100 kHz, after the 50% duty,
+from ``dac_noise``. It is an estimate from ``.noise``.
 
-==============  =======  ======  ===========  ==========  ================
-corner          vin_cm   Idac    pulse error  memory      noise at shunt
-==============  =======  ======  ===========  ==========  ================
-tt              0.1 V    125.6   -0.049%      +0.060%     4.73 nV/rtHz
-slow_cold       0.2 V    114.3   -0.058%      +0.059%     4.02 nV/rtHz
-fast_hot        0 V      137.8   -0.118%      +0.080%     5.62 nV/rtHz
-ss_cold_lo_bcs  0.2 V    139.1   -0.020%      +0.024%     4.74 nV/rtHz
-ff_hot_lo_bcs   0 V      136.9   -0.106%      +0.070%     5.59 nV/rtHz
-ff_hot_lo_wcs   0.2 V    112.2   -0.109%      +0.043%     4.74 nV/rtHz
-ss_hot_lo_wcs   0.2 V    111.5   -0.023%      +0.040%     4.77 nV/rtHz
-ff_cold_hi_wcs  0 V      115.8   -0.117%      +0.055%     3.97 nV/rtHz
-ss_cold_hi_bcs  0 V      140.9   -0.096%      +0.066%     4.82 nV/rtHz
-==============  =======  ======  ===========  ==========  ================
+==============  =======  ======  ===========  ===========  ========  ==============
+corner          vin_cm   Idac    pulse error  wake charge  memory    noise at shunt
+==============  =======  ======  ===========  ===========  ========  ==============
+tt              0.1 V    126.0   -0.058%      -0.07%       +0.056%   4.78 nV/rtHz
+slow_cold       0.2 V    115.5   -0.045%      +0.07%       +0.026%   4.06 nV/rtHz
+fast_hot        0 V      135.4   -0.105%      +0.04%       +0.068%   5.67 nV/rtHz
+ss_cold_lo_bcs  0.2 V    140.8   -0.023%      -0.24%
+ff_hot_lo_bcs   0 V      134.5   -0.107%      -0.21%
+ff_hot_lo_wcs   0.2 V    109.9   -0.114%      +0.16%
+ss_hot_lo_wcs   0.2 V    112.7   -0.038%      -0.05%
+ff_cold_hi_wcs  0 V      115.0   -0.125%      +0.27%
+ss_cold_hi_bcs  0 V      142.5   -0.099%      -0.08%
+==============  =======  ======  ===========  ===========  ========  ==============
 
-Idac is in uA. The limits are ±0.4% for the pulse error and ±0.2% for the
-memory (row ``dac_memory`` of ``signoff/skashunt.toml``). The same noise
-deck on the netlists of the first cut gave 4.732 and 5.620 nV/rtHz at tt and
-fast_hot, against 4.729 and 5.617 now, so the noise has not risen.
+Idac is in uA, with pd low from time zero. The limits are ±0.4% for the
+pulse error, ±0.2% for the wake charge (row ``dac_wake_charge``) and ±0.2%
+for the memory (row ``dac_memory``). The memory and noise at the crossings
+were not run again on this DAC; on the DAC before MBAL (commit dbdc9b4)
+they were +0.024 to +0.070% and 3.97 to 5.59 nV/rtHz (doc/crossings.rst).
+The noise rose about 1% with the 3% larger source: 4.729 and 5.617 nV/rtHz
+at tt and fast_hot before, 4.777 and 5.666 now.
 
 The pulse charge no longer depends on the input common mode. ``dac_pulse``
 with vin_cm at 0, 0.1 and 0.2 V (``--at vin_cm=0,0.1,0.2``) gives -0.100,

@@ -28,36 +28,39 @@ sequencer is its RTL, replayed from PWL sources in the long transients, or
 its synthesised transistor netlist where the row says so. The loop model
 has a first cut that runs with design values only (doc/model.rst), and its
 rows are open. Every figure in the table comes from one whole run of `.ci/run`
-in a fresh clone of commit 067184c with an empty HOME (`signoff run` on both
-configurations, 1771 s on this 8-core machine), on the comparator with MEQ
-and MLP (doc/notes/comparator_eld_memory.rst). The whole list of what is
-still open is `signoff/pending`.
+in a fresh clone of commit 1b34063 with an empty HOME (`signoff run` on both
+configurations, 1599 s on this 8-core machine), on the comparator with MEQ
+and MLP (doc/notes/comparator_eld_memory.rst), with the reference drawn as
+a kit rppd of 300 kohm at tt by the kit model (2.000 uA) and the DAC's gate
+line balanced between power-down and active (doc/notes/dac_and_bias.rst).
+The whole list of what is still open is `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| comparator regeneration, 1 mV beyond the conditional trip point, extracted | ≤ 1.5 ns | 0.80 ns | 0.95 ns | 0.88 ns | comparator (both configurations) |
-| conditional trip points at v2, extracted | | +4.4 / -4.0 mV | +4.2 / -3.7 mV | +4.2 / -4.5 mV | comparator |
+| comparator regeneration, 1 mV beyond the conditional trip point, extracted | ≤ 1.5 ns | 0.83 ns | 0.96 ns | 0.89 ns | comparator (both configurations) |
+| conditional trip points at v2, extracted | | +4.2 / -3.2 mV | +4.0 / -3.5 mV | +3.7 / -4.3 mV | comparator |
 | enable to data-valid | ≤ 400 ns | 299.2 ns | 299.3 ns | 299.2 ns | modulator |
-| span, +70% minus -70% of full scale | 137.5 to 142.5% FS | 140.75% FS | 142.01% FS | 141.63% FS | modulator |
-| active power, of which the sequencer | ≤ 1.3 mW (tt) | 1.193 mW, 0.101 mW | 0.913 mW | 1.558 mW | modulator |
-| +70% FS after a short sleep against a long one | ≤ 0.5% FS (project row) | 0.000% FS | 0.012% FS | 0.024% FS | modulator |
-| offset that the coupling capacitors keep from reset | ≤ 0.3 mV (project row) | 0.106 mV | 0.170 mV | 0.105 mV | modulator |
-| v2 mean at +70% / -70% FS | | +7.1 / -6.5 mV | +6.9 / -6.2 mV | +7.3 / -7.2 mV | modulator |
-| -3 dBFS tone amplitude error | ≤ 2.5% FS (tt) | 0.74% FS | | | sine |
-| span with 4 mV of Gm-C offset | 137.5 to 142.5% FS | | 142.02% FS | | modulator_offset |
-| v2 peak with 4 mV of Gm-C offset | ≤ 68 mV (project row) | | 20.1 mV | | modulator_offset |
-| comparator and ff_gm offset at v2, 3 sigma | ±12 mV (project row) | mean +2.0 mV, sigma 6.67 mV, up to +22.0 mV, missed | | | cmp_offset (30 samples) |
+| span, +70% minus -70% of full scale | 137.5 to 142.5% FS | 139.84% FS | 140.64% FS | 140.65% FS | modulator |
+| active power, of which the sequencer | ≤ 1.3 mW (tt) | 1.178 mW, 0.101 mW | 0.902 mW | 1.540 mW | modulator |
+| +70% FS after a short sleep against a long one | ≤ 0.5% FS (project row) | 0.012% FS | 0.036% FS | 0.012% FS | modulator |
+| offset that the coupling capacitors keep from reset | ≤ 0.3 mV (project row) | 0.105 mV | 0.165 mV | 0.104 mV | modulator |
+| v2 mean at +70% / -70% FS | | +6.8 / -6.2 mV | +6.5 / -6.2 mV | +7.0 / -6.9 mV | modulator |
+| -3 dBFS tone amplitude error | ≤ 2.5% FS (tt) | 0.26% FS | | | sine |
+| span with 4 mV of Gm-C offset | 137.5 to 142.5% FS | | 140.66% FS | | modulator_offset |
+| v2 peak with 4 mV of Gm-C offset | ≤ 68 mV (project row) | | 20.0 mV | | modulator_offset |
+| comparator and ff_gm offset at v2, 3 sigma | ±12 mV (project row) | mean +2.0 mV, sigma 6.74 mV, up to +22.2 mV, missed | | | cmp_offset (30 samples) |
 | master pair linear range | ≥ 80 mV (project row) | 95 mV | 85 mV | 100 mV | cmp_range |
-| feed-forward weight A over design | 0.7 to 1.3 (project row) | 0.76 | 0.73 | 0.79 | loop_weights |
-| v2 weight B over design | 0.7 to 1.3 (project row) | 0.89 | 0.76 | 1.01 | loop_weights |
-| Gm-C offset, 3 sigma | ±4 mV | ±1.44 mV | ±1.44 mV | ±1.49 mV | gmc_offset (30 samples) |
+| feed-forward weight A over design | 0.7 to 1.3 (project row) | 0.75 | 0.77 | 0.76 | loop_weights |
+| v2 weight B over design | 0.7 to 1.3 (project row) | 0.87 | 0.80 | 0.97 | loop_weights |
+| Gm-C offset, 3 sigma | ±4 mV | ±1.43 mV | ±1.43 mV | ±1.49 mV | gmc_offset (30 samples) |
 | DAC offset, 3 sigma | ±4 mV | ±0.10 mV | ±0.08 mV | ±0.09 mV | dac_offset (30 samples) |
-| DAC pulse after a change against after a repeat | ±0.2% (project row) | +0.060% | +0.059% | +0.080% | dac_pattern |
-| CMFB phase margin | ≥ 45 degrees | 57.0 | 56.0 | 61.3 | gmc_loop |
-| Gm-C common-mode start-up | ≤ 200 ns | 130.6 ns | 186.3 ns | 141.8 ns | startup |
-| front-end noise at the shunt, 100 kHz (.noise estimate) | ≤ 15 nV/rtHz (project row) | 11.91 | 10.70 | 13.69 | noise |
-| power-down current, clock stopped, sequencer as transistors | ≤ 10 uA (fast_hot) | | | 8.57 uA | powerdown |
-| power-down current, clock running | ≤ 10 uA at tt (project row) | 5.02 uA | 4.52 uA | 11.83 uA | powerdown_clocked |
+| DAC pulse after a change against after a repeat | ±0.2% (project row) | +0.056% | +0.026% | +0.068% | dac_pattern |
+| DAC charge woken from power-down against pd low | ±0.2% (project row) | -0.07% | +0.07% | +0.04% | dac_pulse |
+| CMFB phase margin | ≥ 45 degrees | 57.2 | 56.1 | 61.6 | gmc_loop |
+| Gm-C common-mode start-up | ≤ 200 ns | 130.4 ns | 187.0 ns | 141.2 ns | startup |
+| front-end noise at the shunt, 100 kHz (.noise estimate) | ≤ 15 nV/rtHz (project row) | 11.94 | 10.73 | 13.72 | noise |
+| power-down current, clock stopped, sequencer as transistors | ≤ 10 uA (fast_hot) | | | 8.56 uA | powerdown |
+| power-down current, clock running | ≤ 10 uA at tt (project row) | 4.99 uA | 4.48 uA | 11.81 uA | powerdown_clocked |
 | sequencer routed: route violations, setup / hold slack at the slow and fast Liberty corners | 0, ≥ 0 ns | 0, slow 1.14 / 0.38 ns, fast 1.58 / 0.13 ns | | | sequencer_flow (doc/sequencer_flow.rst) |
 | model SNDR, model agreement | | not built yet | | | |
 
@@ -83,7 +86,13 @@ long tone at -3 dBFS (4096 cycles, commit dbdc9b4, extracted comparator,
 transient runs without thermal noise) gives 67.08, 64.54 and 66.16 dB SNDR at
 tt, slow_cold and fast_hot, against an aim of 66 dB before noise. After
 +110% of full scale a step to +50% settles within 5% of full scale in 194,
-210 and 190 cycles at tt, slow_cold and fast_hot (same commit).
+210 and 190 cycles at tt, slow_cold and fast_hot (same commit). Both records
+predate the reference fixture of 2.000 uA and the balanced DAC gate line,
+and were not run again. The whole modulator at the six range crossings
+(sources of commit 19ada1c) meets the span at four of them and misses it at
+ff_hot_lo_wcs (144.08% FS) and ss_cold_hi_bcs (137.04% FS), where the DAC
+gate current's drop across the filter and the 100 ohm source add; this is
+listed in `signoff/pending` (doc/crossings.rst).
 
 ## Pins
 
@@ -91,7 +100,7 @@ tt, slow_cold and fast_hot, against an aim of 66 dB before noise. After
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | analog in | shunt through 100 ohm per side, common mode 0 to 0.2 V, ±100 mV differential full scale |
-| iref | analog | 0.6 V over a 300 kohm rppd (2 uA) drawn out of the pin by the chip, on in power-down too |
+| iref | analog | 2 uA drawn out of the pin by the chip: 0.6 V over a kit rppd of 300 kohm at tt by the kit model (w 0.5 um, l 590.5 um) at the IP's own corner, so that full scale tracks the input resistors; the gain follows 1/iref. On in power-down too |
 | clk | in | 250 MHz, 50% duty, 50 ps edges. The DAC pulse lasts the high time, so the gain changes by 2% for each 1% of duty-cycle error at the pin |
 | rst_n | in | asynchronous reset, active low; released while enable is high, it starts a burst as a rising enable does |
 | enable | in | a rising edge starts a burst, a low level puts the IP to sleep at once |
@@ -104,8 +113,8 @@ with or without a clock: the pins gate `pd` and `data_valid` directly. While
 `enable` is low the clock may keep running or stop. The clock generator and
 every flop of the sequencer are gated, so the supply current stays at a few
 microamps (`powerdown` with the clock stopped, `powerdown_clocked` with it
-running), but at fast_hot it rises from 8.57 uA with the clock stopped to
-11.83 uA with it running. Stop the clock in power-down on a hot die. A burst ends in power-down on its own,
+running), but at fast_hot it rises from 8.56 uA with the clock stopped to
+11.81 uA with it running. Stop the clock in power-down on a hot die. A burst ends in power-down on its own,
 and `enable` must fall before the next rising edge can start another. After
 the chip's reference current starts, allow a few milliseconds before the
 first burst, because the DAC's gate line is filtered at about 2 kHz.
