@@ -19,7 +19,7 @@ C {iopin.sym} -400 0 0 0 {name=p_vss lab=vss}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RSRC w=10u l=44.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=deg}
-T {1.17 kohm, 0.15 V degeneration against flicker noise and gate leakage. Its length sets the burst's Idac to Rtot/0.2 V at tt with the filter's gate-current drop (63.6 times RREF against 64.5 for the devices)} 40 45 0 0 0.2 0.2 {}
+T {1.17 kohm, 0.15 V degeneration against flicker noise and gate leakage. Its length sets the burst's Idac near 0.2 V over Rtot at tt with the filter's gate-current drop (63.6 times RREF against 64.5 for the devices)} 40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MSRC l=1.5u w=193.5u ng=129 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l3 sig_type=std_logic lab=src}
 C {lab_pin.sym} 280 0 0 0 {name=l4 sig_type=std_logic lab=vbp}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1220 330 0 0 {name=l80 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1180 300 0 0 {name=l81 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1220 270 0 0 {name=l82 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1220 300 0 0 {name=l83 sig_type=std_logic lab=vdd}
-T {gate-leakage balance of MSRC: inverted (source and drain at vdd) while active, off in power-down, so the filter line carries the same gate current and charge in both states} 1240 345 0 0 0.2 0.2 {}
+T {gate-leakage balance of MSRC: inverted (source and drain at vdd) while active, off in power-down, so the filter line carries about the same gate current and charge in both states} 1240 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=CWTOP model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l37 sig_type=std_logic lab=top}
 C {lab_pin.sym} 600 330 0 0 {name=l38 sig_type=std_logic lab=vss}
